@@ -1,0 +1,24 @@
+tinycapratio current: supply current over whole periods
+* ----------------------------------------------------------------------------
+* current.sp  average idd of the channel, 2.0 pF electrode
+* ----------------------------------------------------------------------------
+* Both oscillators run near 3.2 MHz. The average is taken over four
+* whole periods of the reference oscillator after start-up. The bench
+* bias current has its own supply and is not counted.
+
+.include fixture.sp
+Vsupply supply 0 DC {vsup}
+Vhalf   half   0 {vsup / 2}
+
+.control
+save v(osc_r) v(half) i(vsupply)
+tran 0.5n 3.2u 0 1n
+* a crossing of two vectors counts every edge, so the threshold is a number
+let threshold = v(half)[0]
+meas tran start when v(osc_r)=$&threshold rise=4
+meas tran stop  when v(osc_r)=$&threshold rise=8
+meas tran supply_avg avg i(vsupply) from=start to=stop
+let idd_ua = -supply_avg * 1e6
+echo "idd_ua = $&idd_ua"
+.endc
+.end

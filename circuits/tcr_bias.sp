@@ -1,0 +1,61 @@
+* ----------------------------------------------------------------------------
+* tcr_bias.sp  bias for core sources, sinks and comparators
+* ----------------------------------------------------------------------------
+
+.subckt tcr_bias vdd vss ibias vbp vbpc vbn vbnc vbcmp
+
+* ----------------------------------------------------------------------------
+* Input diode
+* ----------------------------------------------------------------------------
+* Four units of the core sink in two series pairs run at the sink's own
+* current density. The resistor joins vbn to the diode and carries no DC,
+* so with the sink gates it only filters the bench current's noise.
+XMN0A ibias   ibias diode_a vss sky130_fd_pr__nfet_01v8     W=4    L=13   ad=1.16   as=1.16   pd=8.58  ps=8.58  $ core sink unit
+XMN0B diode_a ibias vss     vss sky130_fd_pr__nfet_01v8     W=4    L=13   ad=1.16   as=1.16   pd=8.58  ps=8.58  $ core sink unit
+XMN0C ibias   ibias diode_b vss sky130_fd_pr__nfet_01v8     W=4    L=13   ad=1.16   as=1.16   pd=8.58  ps=8.58  $ core sink unit
+XMN0D diode_b ibias vss     vss sky130_fd_pr__nfet_01v8     W=4    L=13   ad=1.16   as=1.16   pd=8.58  ps=8.58  $ core sink unit
+XRN   ibias   vbn   vss         sky130_fd_pr__res_high_po   W=0.69 L=10                                         $ about 6k, gate line filter
+
+* ----------------------------------------------------------------------------
+* PMOS reference, 2.5 uA
+* ----------------------------------------------------------------------------
+* The cascode drain closes the diode loop, so the units sit at the core
+* source's drain voltage. Four 20/10 units in two series pairs act as a
+* 40/20 device, the core source's density at half its current.
+* half-current sink, eight core sink units
+XMNRA vbp     vbn   nref_a1 vss sky130_fd_pr__nfet_01v8     W=4    L=13   ad=1.16   as=1.16   pd=8.58  ps=8.58  $ four in series, two strings
+XMNRB nref_a1 vbn   nref_a2 vss sky130_fd_pr__nfet_01v8     W=4    L=13   ad=1.16   as=1.16   pd=8.58  ps=8.58  $ four in series, two strings
+XMNRC nref_a2 vbn   nref_a3 vss sky130_fd_pr__nfet_01v8     W=4    L=13   ad=1.16   as=1.16   pd=8.58  ps=8.58  $ four in series, two strings
+XMNRD nref_a3 vbn   vss     vss sky130_fd_pr__nfet_01v8     W=4    L=13   ad=1.16   as=1.16   pd=8.58  ps=8.58  $ four in series, two strings
+XMNRE vbp     vbn   nref_b1 vss sky130_fd_pr__nfet_01v8     W=4    L=13   ad=1.16   as=1.16   pd=8.58  ps=8.58  $ four in series, two strings
+XMNRF nref_b1 vbn   nref_b2 vss sky130_fd_pr__nfet_01v8     W=4    L=13   ad=1.16   as=1.16   pd=8.58  ps=8.58  $ four in series, two strings
+XMNRG nref_b2 vbn   nref_b3 vss sky130_fd_pr__nfet_01v8     W=4    L=13   ad=1.16   as=1.16   pd=8.58  ps=8.58  $ four in series, two strings
+XMNRH nref_b3 vbn   vss     vss sky130_fd_pr__nfet_01v8     W=4    L=13   ad=1.16   as=1.16   pd=8.58  ps=8.58  $ four in series, two strings
+
+* diode stack
+XMP0A pref_a  vbp   vdd     vdd sky130_fd_pr__pfet_01v8_lvt W=20   L=10   ad=5.8    as=5.8    pd=40.58 ps=40.58 $ half of core source
+XMP0B pref_c  vbp   pref_a  vdd sky130_fd_pr__pfet_01v8_lvt W=20   L=10   ad=5.8    as=5.8    pd=40.58 ps=40.58 $ half of core source
+XMP0C pref_b  vbp   vdd     vdd sky130_fd_pr__pfet_01v8_lvt W=20   L=10   ad=5.8    as=5.8    pd=40.58 ps=40.58 $ half of core source
+XMP0D pref_c  vbp   pref_b  vdd sky130_fd_pr__pfet_01v8_lvt W=20   L=10   ad=5.8    as=5.8    pd=40.58 ps=40.58 $ half of core source
+XMPC0 vbp     vbpc  pref_c  vdd sky130_fd_pr__pfet_01v8_lvt W=2    L=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ half of core cascode
+
+* ----------------------------------------------------------------------------
+* Cascode gates, 0.5 uA each
+* ----------------------------------------------------------------------------
+* Each weak diode sets its cascode's gate one Vgs plus about Vdsat + 80 mV
+* from the rail. vbnc hangs off vbp and vbpc off vbn only, so the bias has
+* no loop and needs no start-up.
+XMND  vbpc    vbn   vss     vss sky130_fd_pr__nfet_01v8     W=0.42 L=13.6 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ tenth of core sink
+XMPD  vbpc    vbpc  vdd     vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4.7  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ balances source margins
+XMPB  vbnc    vbp   vdd     vdd sky130_fd_pr__pfet_01v8_lvt W=4    L=10   ad=1.16   as=1.16   pd=8.58  ps=8.58  $ tenth of core source
+XMNBA vbnc    vbnc  diode_c vss sky130_fd_pr__nfet_01v8     W=0.5  L=20   ad=0.145  as=0.145  pd=1.58  ps=1.58  $ longest bin, 0.42 fails
+XMNBB diode_c vbnc  vss     vss sky130_fd_pr__nfet_01v8     W=0.5  L=20   ad=0.145  as=0.145  pd=1.58  ps=1.58  $ doubles length
+
+* ----------------------------------------------------------------------------
+* Comparator bias, 5 uA
+* ----------------------------------------------------------------------------
+XMPE  cmp_mid vbp   vdd     vdd sky130_fd_pr__pfet_01v8_lvt W=40   L=10   ad=11.6   as=11.6   pd=80.58 ps=80.58 $ core source replica
+XMPCE vbcmp   vbpc  cmp_mid vdd sky130_fd_pr__pfet_01v8_lvt W=4    L=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  $ core cascode replica
+XMNE  vbcmp   vbcmp vss     vss sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  $ comparator mirror unit
+
+.ends tcr_bias
