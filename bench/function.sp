@@ -3,7 +3,7 @@ tinycapratio function: channel reading a 2.6 pF electrode
 * function.sp  whole channel reading a 2.6 pF electrode
 * ----------------------------------------------------------------------------
 * Start-up plus ten periods of the sensor, of which the ratio step
-* discards the first two. About 30 s of CPU at tt.
+* discards the first two. About 4 min of CPU at tt.
 
 .include fixture.sp
 .param celec=2.6p

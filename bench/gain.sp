@@ -2,7 +2,7 @@ tinycapratio gain: 0.2 pF test step against the drawn reference
 * ----------------------------------------------------------------------------
 * gain.sp  test mode with and without the step MIM
 * ----------------------------------------------------------------------------
-* Two runs in test mode, each start-up plus ten periods, about 60 s of
+* Two runs in test mode, each start-up plus ten periods, about 6 min of
 * CPU at tt in all.
 
 .include fixture.sp

@@ -2,7 +2,8 @@ tinycapratio offset: equal 2.0 pF capacitors under mismatch
 * ----------------------------------------------------------------------------
 * offset.sp  ratio error with equal 2.0 pF capacitors
 * ----------------------------------------------------------------------------
-* The seed comes from the sign-off run, one mismatch sample per run.
+* The seed comes from the sign-off run, one mismatch sample per run, each
+* about 4 min of CPU.
 
 .include fixture.sp
 Vsupply supply 0 DC {vsup}

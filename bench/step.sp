@@ -2,7 +2,7 @@ tinycapratio step: 100 fF electrode step scaled by the test step
 * ----------------------------------------------------------------------------
 * step.sp  electrode 2.0 and 2.1 pF, then test mode with and without step
 * ----------------------------------------------------------------------------
-* Four runs, each start-up plus ten periods, about 2 min of CPU at tt.
+* Four runs, each start-up plus ten periods, about 12 min of CPU at tt.
 
 .include fixture.sp
 Vsupply supply 0 DC {vsup}

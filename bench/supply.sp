@@ -3,7 +3,7 @@ tinycapratio supply: reading shift from 1.62 to 1.98 V
 * supply.sp  2.0 and 3.2 pF sensors at both supply ends
 * ----------------------------------------------------------------------------
 * The deck sets both supply ends itself, whatever the corner's supply.
-* Four runs, each start-up plus ten periods, about 2 min of CPU at tt.
+* Four runs, each start-up plus ten periods, about 13 min of CPU at tt.
 
 .include fixture.sp
 .param vsup=1.62

@@ -39,7 +39,7 @@ Figures name the run that made them.
      - With the 1.75 pF cap-low reference, t_d falling 10% over supply reads 9.7 fF plus series terms at 3.2 pF
      - serious
      - t_d budgets of 1.5, 1.2 and 1.0 ns, each moving <= 5% over supply. The comparator's third cut reaches 1.06 ns at tt and moves 13 to 15% (see 10)
-     - supply_3p2 row at every corner (supply bench)
+     - supply_3p2 row at every corner (supply bench). The sign-off run reads 12.1, 10.2 and 14.5 fF at tt, ss_cold and ff_hot, so the row is open
    * - 3
      - Switch resistance in the sensed path
      - A 20 um gate loses 2.7% of the period at ss_cold
@@ -87,7 +87,7 @@ Figures name the run that made them.
      - The third cut moves t_d from 1.15 to 1.00 ns (V_H) over 1.62 to 1.98 V at tt, against the 5% budget
      - serious
      - Not fixed yet. The delay comes from three gain stages whose bias does not track the supply
-     - supply_2p0 and supply_3p2 rows
+     - supply_2p0 and supply_3p2 rows (2.0 pF met at 2.8 fF or less, 3.2 pF open)
    * - 11
      - Steady charge drain from the own V_L tap
      - While the node falls to V_L the pair's common source follows it and couples about 4 fC a cycle through the reference device's gate. The coupling run reads a 0.47 mV sag of the own V_L filter at tt (budget 0.1 mV)
@@ -99,7 +99,13 @@ Figures name the run that made them.
      - The on step switch added its channel, about 8 fF, so the 0.2 pF step read 4.3% large and the scaled 100 fF step read -4.65% at tt
      - serious
      - A dummy pair of the step switch's size holds the same channel on the test plate while the step is out
-     - gain and step rows
+     - gain and step rows (step deck at tt: -1.3% after the fix)
+   * - 13
+     - CPU time of the channel decks
+     - The start-up plus ten periods transient takes about 4 min of CPU at tt against 60 s, the 128-period ripple transient about 30 min a corner, and a whole sign-off run about 55 min on 8 cores against 25 min
+     - moderate
+     - Not fixed yet. Each switchover costs 150 to 270 short time steps in the comparator, latch and precharge logic. A 1 nH bench supply inductance without decoupling doubled the count and was taken out of the bench
+     - timing of the sign-off run
 
 3 Review runs
 -------------
@@ -139,7 +145,22 @@ quiet value over about 3 us after en rises, which lengthens the reference
 period by about 1% across the first ten periods (settling probe of the
 function deck, run by hand). That drift is the same effect as finding 11.
 
-PULLING
+The pulling run (review/pulling.sp) reads the electrode at 1.998, 1.999,
+2.000, 2.001 and 2.002 pF against the reference, 32 periods each after the
+two discarded ones. At tt (`make pulling`) the readings are 1996.1, 1997.1,
+1998.0, 1998.9 and 1999.6 fF. Every 1 fF step reads between 0.68 and
+0.94 fF, so the reading follows each step with no dead band and the two
+oscillators do not lock at equal capacitance. The steps read short of
+1 fF because the uncorrected gain is about 4% low (gain row) and because
+the window still carries the start-up drift of finding 11.
 
-MODECHANGE
+The mode-change run (review/mode_change.sp) runs test mode with a 3.2 pF
+electrode held at vhold, leaves test mode at 3 us, drops two periods as the
+counter will, and reads eight. A second run reads the same electrode in
+normal mode from the start. At tt (`make mode-change`) the first reading
+after test mode is 3136.2 fF against 3139.1 fF steady, 2.9 fF low. The
+eight-period window is shorter than the counter's 128 periods, so it shows
+the disturbance with less averaging than a conversion will. Both runs also
+carry the start-up drift of finding 11, in different amounts, so part of
+the 2.9 fF is that drift and not the hold string.
 

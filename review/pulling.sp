@@ -4,7 +4,7 @@ tinycapratio pulling: electrode stepped 1 fF at a time around 2.0 pF
 * ----------------------------------------------------------------------------
 * Five runs from 1.998 to 2.002 pF, each start-up plus 34 periods. A dead
 * band (injection locking of the two oscillators) shows as steps that
-* read zero. About 20 min of CPU at tt.
+* read zero. About 40 min of CPU at tt.
 
 .include ../bench/fixture.sp
 Vsupply supply 0 DC {vsup}

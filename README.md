@@ -34,7 +34,36 @@ hand-written leaf blocks.
 
 ## 2 Results
 
-RESULTS
+The channel was signed off on its schematic netlists (no layout is drawn
+yet) by one `signoff run signoff/tinycapratio.toml` on 2026-12-20, and the
+table below gives its figures. The ripple figure at ff_hot is that run's
+ripple waveform read over 126 periods by hand, because its rippled
+transient stopped two edges short of 128 periods. The deck now runs longer.
+Rows marked open are listed with their reasons in signoff/pending.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| 2.6 pF reading error, tt (%) | -5 to 5 | -1.20 | | | met |
+| 2.6 pF reading error, every corner (%) | -20 to 20 | -1.20 | -12.69 | +12.67 | met |
+| Start-up after a 5 us ramp (us) | <= 5 | 1.62 | 1.31 | 1.64 | met |
+| Least saturation margin (mV) | >= 50 | | 57.3 | | met |
+| Offset, equal 2.0 pF, mean and 3 sigma of 20 seeds (%) | -2.5 to 2.5 | -1.10 to +0.98 | | | met |
+| Uncorrected 0.2 pF test step (%) | -6 to 6 | -4.12 | -5.52 | -3.61 | met |
+| 100 fF step scaled by the test step (%) | -3 to 3 | -1.32 | -11.82 | +13.45 | open, MIM corner |
+| Supply shift, 2.0 pF (fF) | <= 10 | 0.35 | 2.28 | 2.75 | met |
+| Supply shift, 3.2 pF (fF) | <= 10 | 12.12 | 10.24 | 14.49 | open |
+| Ripple shift, 20 mV pp at 23 MHz (fF) | <= 3 | 0.07 | 0.16 | 0.51 | met |
+| Supply current (uA) | <= 150 | 98.8 | | | met |
+| Resolution, model (fF) | <= 1 | | | | open, model not built |
+| Model against transistors (%) | -2 to 2 | | | | open, model not built |
+| Counter, reset and flow rows | | | | | open, counter not built |
+
+The step row misses at the cap corners because the on-chip step is a MIM,
+whose absolute value moves by about +13% and -12% with the kit's cap
+corner, while the electrode does not. The supply row at 3.2 pF misses
+because the comparator delay still moves 13 to 15% over the supply range,
+against a 5% budget, and the comparator's V_L taps sag by an amount that
+depends on the period. Both are findings of doc/design_review.rst.
 
 ## 3 Use
 
@@ -54,4 +83,12 @@ The make targets are listed in the table below.
 | make test | regenerates the test cases, runs pytest, then `signoff run` on each configuration in signoff/ |
 | make review | the design review runs (coupling, pulling, mode change) at tt |
 
-CI runs `.ci/run`, which installs pytest and calls `make test`.
+CI runs `.ci/run`, which installs pytest and calls `make test`. A whole
+sign-off run takes about 55 min on 8 cores, most of it in the ripple
+deck's 128-period transients.
+
+## 4 Documents
+
+doc/design_review.rst holds the design review table and the results of the
+review runs, and doc/failures.rst the design failures met on the way, each
+with its cause and fix.
