@@ -10,7 +10,7 @@
 * A set/reset latch that listens to cmp only while armed. Each toggle
 * disarms it for 35 to 90 ns over the corners, which covers the
 * comparator's reference switching (precharge, then tap, done within
-* 31 ns), because that step can kick cmp the wrong way for a fraction of
+* 36 ns), because that step can kick cmp the wrong way for a fraction of
 * a nanosecond. The next true crossing is at least 140 ns away. en low
 * resets at once, armed or not.
 XMEN   en_b      en        vss       vss  sky130_fd_pr__nfet_01v8  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ static, minimum
