@@ -102,7 +102,7 @@ Figures name the run that made them.
      - gain and step rows (step deck at tt: -1.3% after the fix)
    * - 13
      - CPU time of the channel decks
-     - The start-up plus ten periods transient takes about 4 min of CPU at tt against 60 s, the 128-period ripple transient about 30 min a corner, and a whole sign-off run about 55 min on 8 cores against 25 min
+     - The start-up plus ten periods transient takes about 4 min of CPU at tt against 60 s, the 128-period ripple transient about 30 min a corner, and a whole sign-off run 62 min on 8 cores in CI against 25 min
      - moderate
      - Not fixed yet. Each switchover costs 150 to 270 short time steps in the comparator, latch and precharge logic. A 1 nH bench supply inductance without decoupling doubled the count and was taken out of the bench
      - timing of the sign-off run

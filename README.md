@@ -35,11 +35,9 @@ hand-written leaf blocks.
 ## 2 Results
 
 The channel was signed off on its schematic netlists (no layout is drawn
-yet) by one `signoff run signoff/tinycapratio.toml` on 2026-12-20, and the
-table below gives its figures. The ripple figure at ff_hot is that run's
-ripple waveform read over 126 periods by hand, because its rippled
-transient stopped two edges short of 128 periods. The deck now runs longer.
-Rows marked open are listed with their reasons in signoff/pending.
+yet) by the `signoff run signoff/tinycapratio.toml` of `make test` in a clean
+clone on 2026-12-20, which ended SIGNOFF OPEN, and the table below gives its
+figures. Rows marked open are listed with their reasons in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -84,8 +82,8 @@ The make targets are listed in the table below.
 | make review | the design review runs (coupling, pulling, mode change) at tt |
 
 CI runs `.ci/run`, which installs pytest and calls `make test`. A whole
-sign-off run takes about 55 min on 8 cores, most of it in the ripple
-deck's 128-period transients.
+sign-off run took 62 min on 8 cores, most of it in the ripple deck's
+128-period transients, against a 30 min aim for CI.
 
 ## 4 Documents
 
