@@ -99,7 +99,7 @@ supply plan.
 
 The short channel transient (start-up plus ten periods, function deck) takes
 about 4 min of CPU at tt against a budget of 60 s, and the 128-period
-ripple transient about 40 min a corner against 6 min. A whole sign-off run
+ripple transient about 30 min a corner against 6 min. A whole sign-off run
 took 62 min on 8 cores in CI against the 25 min that was planned.
 
 Cause: the channel holds about 330 BSIM4 devices, and each oscillator
