@@ -16,7 +16,12 @@ designed and joined, are added below in the same form.
 
 Each finding is listed with its failing case, its severity, the fix that the
 circuit carries (or the reason for none) and the test or run that covers it.
-Figures name the run that made them.
+Figures of findings 1 to 8 are the review's own arithmetic. Sign-off
+figures come from the `make test` run in CI, and the channel figures of
+findings 9 and 12 from the offset, current and step decks at tt. The
+comparator delay, its switching time and the tap filter time constants
+(findings 4, 9 and 10) come from block testbenches run by hand at the
+corners named, which are not kept in the repository.
 
 .. list-table::
    :header-rows: 1

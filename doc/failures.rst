@@ -2,8 +2,10 @@ Design failures
 ===============
 
 Each failure met while the channel was designed is recorded here with its
-cause and its fix. Figures come from the block testbenches at the corners
-named, or from the channel decks where a run is named.
+cause and its fix. Figures in items 1 and 2 come from block testbenches of
+the comparator (ramps at two slopes, a 20-seed mismatch deck) that were run
+by hand at the corners named and are not kept in the repository. Items 3 to
+7 name the channel deck or the sign-off run that made their figures.
 
 1 Comparator too slow in its first cut
 --------------------------------------
@@ -49,8 +51,10 @@ was a plain gate of cmp and en, so it went back to charging and then
 discharged again.
 
 Fix: the latch became a set/reset latch that listens to cmp only while
-armed. Each toggle disarms it for 35 to 90 ns over the corners, longer than
-the 15 to 36 ns of reference switching and shorter than any half period.
+armed. Each toggle disarms it for 35 to 90 ns over the corners (a channel
+deck at tt, ss_cold and ff_hot that saved the latch's armed node, run by
+hand), longer than the 15 to 36 ns of reference switching (comparator block
+testbench) and shorter than any half period.
 
 4 Test step read with its switch channel
 ----------------------------------------
@@ -82,9 +86,9 @@ Its edges lie within 0.05 ns of the reference run.
 6 Supply inductance without decoupling
 --------------------------------------
 
-With 1 nH in series with the bench supply, a 2.5 us function deck at tt
-needed 9,893 time points and 109 s of CPU. Without it, 4,736 points and
-62 s.
+With 1 nH in series with the bench supply, a 2.5 us function deck at tt,
+run by hand, needed 9,893 time points and 109 s of CPU. Without it, 4,736
+points and 62 s.
 
 Cause: the channel has no on-chip decoupling, so the inductance rang with
 the supply node's own capacitance at every latch edge and the simulator
