@@ -158,3 +158,86 @@ def test_time_must_increase(tmp_path):
     path.write_text("time v(osc_s) v(osc_r)\n0 0 0\n2e-6 1 1\n1e-6 0 0\n")
     with pytest.raises(ratio.WaveformError, match="does not increase"):
         ratio.measure(str(path))
+
+
+# Irregular edge trains
+
+@pytest.mark.parametrize("name, oscillator, words", [
+    ("spurious_sensor.txt", "osc_s", "ending at 2.688 us is 164.8 ns against a median of 412.1 ns (short"),
+    ("spurious_reference.txt", "osc_r", "ending at 2.713 us is 126.8 ns against a median of 317.0 ns (short"),
+    ("missing_edge.txt", "osc_s", "ending at 3.347 us is 824.2 ns against a median of 412.1 ns (long"),
+    ("stopped.txt", "osc_r", "stops, no rising edge from 2.586 us to the end of the file at 6.026 us"),
+])
+def test_irregular_train_fails(name, oscillator, words):
+    with pytest.raises(ratio.WaveformError) as error:
+        ratio.measure(case(name))
+    message = str(error.value)
+    assert f"{name}: {oscillator}: " in message
+    assert words in message
+    other = "osc_r" if oscillator == "osc_s" else "osc_s"
+    assert other not in message
+
+    result = run("--periods", "8", "reading", name, "--expected-pf", "2.6")
+    assert result.returncode == 2
+    assert f"{name}: {oscillator}: " in result.stderr
+    assert words in result.stderr
+    assert result.stdout == ""
+
+
+def test_stop_inside_a_fixed_window_is_not_a_short_run():
+    # The reference stops after its ninth edge, but the file runs on to 6 us
+    for periods in (6, 8, 12):
+        with pytest.raises(ratio.WaveformError, match="osc_r: oscillator stops"):
+            ratio.measure(case("stopped.txt"), periods=periods)
+    # A window that closes before the stop still reads
+    assert ratio.measure(case("stopped.txt"), periods=4)["ratio"] == pytest.approx(1.3, rel=1e-9)
+
+
+def test_short_run_still_needs_more_edges():
+    with pytest.raises(ratio.WaveformError, match="14 rising edges, 23 needed") as error:
+        ratio.measure(case("start_up.txt"), periods=20)
+    assert "stops" not in str(error.value)
+
+
+def test_start_up_and_ripple_are_read():
+    # Double first period, 0.6% short second one, 1% ripple on the others
+    result = ratio.measure(case("start_up.txt"), periods=8)
+    assert result["ratio"] == pytest.approx(1.6, rel=1e-9)
+    assert result["period_r"] == pytest.approx(317e-9, rel=1e-9)
+    assert ratio.measure(case("start_up.txt"))["ratio"] == pytest.approx(1.6, rel=1e-9)
+
+
+def test_mode_change_is_read_only_after_it():
+    result = ratio.measure(case("mode_change.txt"), periods=8, after=3e-6)
+    assert result["ratio"] == pytest.approx(1.6, rel=1e-9)
+    assert result["period_s"] == pytest.approx(1.6 * 317e-9, rel=1e-9)
+    # A window across the change mixes two periods
+    with pytest.raises(ratio.WaveformError, match="osc_s: irregular edge train"):
+        ratio.measure(case("mode_change.txt"), periods=8)
+
+
+@pytest.mark.parametrize("scale, passes", [(1.2, True), (0.8, True), (1.3, False), (0.7, False)])
+def test_tolerance_on_both_sides(scale, passes):
+    # One period of the window at scale times the others
+    edges = [0.0, 2.0, 3.0, 4.0, 5.0, 5.0 + scale, 6.0 + scale, 7.0 + scale, 8.0 + scale]
+    if passes:
+        assert ratio.mean_period(edges, 6, end=edges[-1] + 0.5) == pytest.approx((5 + scale) / 6, rel=1e-12)
+    else:
+        with pytest.raises(ratio.WaveformError, match="irregular"):
+            ratio.mean_period(edges, 6, end=edges[-1] + 0.5)
+
+
+def test_first_discarded_period_is_exempt():
+    edges = [0.0, 2.5, 3.5, 4.5, 5.5, 6.5]
+    assert ratio.mean_period(edges, 3, end=7.0) == pytest.approx(1.0, rel=1e-12)
+    with pytest.raises(ratio.WaveformError, match="irregular"):
+        ratio.mean_period([0.0, 1.0, 2.5, 3.5, 4.5, 5.5], 3, end=6.0)
+
+
+def test_missing_edge_after_the_window_fails():
+    edges = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 7.0]
+    assert ratio.mean_period(edges[:6], 3, end=5.9) == pytest.approx(1.0, rel=1e-12)
+    with pytest.raises(ratio.WaveformError, match="after the window"):
+        ratio.mean_period(edges, 3, end=7.5)
+    with pytest.raises(ratio.WaveformError, match="stops"):
+        ratio.mean_period(edges[:6], 3, end=6.5)

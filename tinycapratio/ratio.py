@@ -7,16 +7,28 @@ A deck writes osc_s and osc_r with ``set wr_singlescale`` and ``set wr_vecnames`
 (``wrdata FILE v(osc_s) v(osc_r)``), so the file holds one header line and then
 rows of time, osc_s and osc_r. Lines that start with '#' are comments. Rising crossings of half the output swing are the
 edges. The reading is C_s = (T_s / T_r) x C_ref, with C_ref = 2.0 pF drawn.
+
+An edge train is refused unless it is regular where it is read. Every
+period of the window, and every discarded period but the first, must lie
+within TOLERANCE of the median period of the window. The interval from the
+last edge used to the next edge, or to the end of the file where no edge
+follows, must not exceed that median by more than TOLERANCE either, so an
+oscillator that stops is caught even where the window still fits. The
+first period after start-up or a mode change is exempt, because its node
+starts from rest or from the hold level. Ripple and settling move periods by about 1%, while a
+spurious or missing edge moves one by 50% or more.
 """
 
 import argparse
 import math
 import os
+import statistics
 import sys
 
 REFERENCE_PF = 2.0
 STEP_PF = 0.2
 DISCARD = 2
+TOLERANCE = 0.25
 
 
 class WaveformError(Exception):
@@ -80,13 +92,56 @@ def rising_edges(time, voltage, threshold):
 # Periods and ratio
 # ----------------------------------------------------------------------------
 
-def mean_period(edges, periods, discard=DISCARD, name="oscillator"):
-    """Mean period over a whole number of periods after the discarded ones."""
+def _ns(seconds):
+    return f"{seconds * 1e9:.1f} ns"
+
+
+def _us(seconds):
+    return f"{seconds * 1e6:.3f} us"
+
+
+def check_running(edges, start, end, name):
+    """Fail if the train stops: no edge within the limit before the file's end."""
+    periods = [later - earlier for earlier, later in zip(edges[start:], edges[start + 1:])]
+    if end is None or not periods:
+        return
+    median = statistics.median(periods)
+    if end - edges[-1] > (1 + TOLERANCE) * median:
+        raise WaveformError(f"{name}: oscillator stops, no rising edge from {_us(edges[-1])} to the end of "
+                            f"the file at {_us(end)}, where one was due every {_ns(median)}")
+
+
+def check_regular(edges, first, window, last, end, name):
+    """Fail unless edges[first:last + 1] are regular about the median of edges[window:last + 1]."""
+    median = statistics.median(later - earlier for earlier, later in zip(edges[window:last], edges[window + 1:last + 1]))
+    for index in range(first + 1, last + 1):
+        period = edges[index] - edges[index - 1]
+        if abs(period - median) > TOLERANCE * median:
+            kind = "short, as from a spurious edge" if period < median else "long, as from a missing edge"
+            raise WaveformError(f"{name}: irregular edge train, the period ending at {_us(edges[index])} is "
+                                f"{_ns(period)} against a median of {_ns(median)} ({kind})")
+    if last + 1 < len(edges):
+        if edges[last + 1] - edges[last] > (1 + TOLERANCE) * median:
+            raise WaveformError(f"{name}: irregular edge train, the period after the window ends at "
+                                f"{_us(edges[last + 1])} and is {_ns(edges[last + 1] - edges[last])} against a "
+                                f"median of {_ns(median)} (long, as from a missing edge)")
+    else:
+        check_running(edges, window, end, name)
+
+
+def mean_period(edges, periods, discard=DISCARD, name="oscillator", end=None):
+    """Mean period over a whole number of periods after the discarded ones.
+
+    end, where given, is the time at which the file ends, so that an
+    oscillator that stops can be told from a run that is short."""
     if periods < 1:
         raise WaveformError("at least one period is needed")
     needed = discard + periods + 1
+    first = max(discard - 1, 0)
     if len(edges) < needed:
+        check_running(edges, first, end, name)
         raise WaveformError(f"{name}: {len(edges)} rising edges, {needed} needed for {periods} periods after {discard} discarded")
+    check_regular(edges, first, discard, needed - 1, end, name)
     return (edges[discard + periods] - edges[discard]) / periods
 
 
@@ -106,10 +161,12 @@ def measure(path, periods=None, discard=DISCARD, after=0.0):
     if periods is None:
         periods = min(len(sensor_edges), len(reference_edges)) - discard - 1
         if periods < 1:
+            check_running(sensor_edges, max(discard - 1, 0), time[-1], f"{path}: osc_s")
+            check_running(reference_edges, max(discard - 1, 0), time[-1], f"{path}: osc_r")
             raise WaveformError(f"{path}: too few edges ({len(sensor_edges)} sensor, {len(reference_edges)} reference)")
 
-    period_s = mean_period(sensor_edges, periods, discard, f"{path}: osc_s")
-    period_r = mean_period(reference_edges, periods, discard, f"{path}: osc_r")
+    period_s = mean_period(sensor_edges, periods, discard, f"{path}: osc_s", time[-1])
+    period_r = mean_period(reference_edges, periods, discard, f"{path}: osc_r", time[-1])
     return {"period_s": period_s, "period_r": period_r, "ratio": period_s / period_r, "periods": periods}
 
 

@@ -4,6 +4,7 @@
 """Writes the waveform files in this folder. Run it again after a change:
 python3 tests/cases/make_cases.py."""
 
+import math
 import os
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -32,6 +33,21 @@ def train(period, count, start=50e-9, duty=lambda index: 0.5):
     return square(rises, falls)
 
 
+def pulses(rises, stuck_high=False):
+    """Square wave with each pulse high for half the gap to the next rise."""
+    gaps = [later - earlier for earlier, later in zip(rises, rises[1:])]
+    falls = [rise + gap / 2 for rise, gap in zip(rises, gaps)]
+    if stuck_high:
+        return square(rises[:-1], falls) + [(rises[-1], 0.0), (rises[-1] + EDGE, VDD)]
+    return square(rises, falls + [rises[-1] + gaps[-1] / 2])
+
+
+def glitch(points, time, width=3e-9):
+    """Adds a short spurious pulse to a wave that is low at that time."""
+    pulse = [(time, 0.0), (time + EDGE, VDD), (time + width, VDD), (time + width + EDGE, 0.0)]
+    return sorted(points + pulse)
+
+
 def write(name, sensor, reference, note):
     times = sorted({round(time, 15) for time, _ in sensor + reference})
     with open(os.path.join(HERE, name), "w") as handle:
@@ -53,7 +69,7 @@ write("ratio_duty_drift.txt",
       "ratio 1.25 on rising edges, duty cycles drifting so that falling edges give another ratio")
 write("ratio_1p0.txt", train(REFERENCE, 14), train(REFERENCE, 14), "equal periods")
 write("ratio_1p1.txt", train(1.1 * REFERENCE, 14), train(REFERENCE, 16), "ratio 1.1 (test step in)")
-write("ratio_1p05.txt", train(1.05 * REFERENCE, 14), train(REFERENCE, 16), "ratio 1.05 (electrode 2.1 pF)")
+write("ratio_1p05.txt", train(1.05 * REFERENCE, 15), train(REFERENCE, 16), "ratio 1.05 (electrode 2.1 pF)")
 
 with open(os.path.join(HERE, "ratio_1p3.txt")) as source:
     lines = source.read().splitlines()
@@ -64,3 +80,47 @@ with open(os.path.join(HERE, "few_edges.txt"), "w") as handle:
 with open(os.path.join(HERE, "garbled.txt"), "w") as handle:
     body = lines[:60] + ["4.1e-07 1.8 nan?"] + lines[60:80]
     handle.write("\n".join(body) + "\n")
+
+# ----------------------------------------------------------------------------
+# Irregular edge trains, which must be refused
+# ----------------------------------------------------------------------------
+SENSOR = 1.3 * REFERENCE
+sensor_rises = [50e-9 + index * SENSOR for index in range(15)]
+reference_rises = [50e-9 + index * REFERENCE for index in range(18)]
+
+write("spurious_sensor.txt", glitch(pulses(sensor_rises), sensor_rises[6] + 0.4 * SENSOR), pulses(reference_rises),
+      "ratio 1.3 with a spurious sensor edge 0.4 of a period after the seventh")
+write("spurious_reference.txt", pulses(sensor_rises), glitch(pulses(reference_rises), reference_rises[8] + 0.4 * REFERENCE),
+      "ratio 1.3 with a spurious reference edge 0.4 of a period after the ninth")
+write("missing_edge.txt", pulses(sensor_rises[:7] + sensor_rises[8:]), pulses(reference_rises),
+      "ratio 1.3 with the eighth sensor edge missing")
+write("stopped.txt", pulses(sensor_rises), pulses(reference_rises[:9], stuck_high=True),
+      "ratio 1.3 with the reference stuck high after its ninth edge")
+
+# ----------------------------------------------------------------------------
+# Irregular but sound edge trains, which must be read
+# ----------------------------------------------------------------------------
+
+
+def started(period, count, ripple=0.01):
+    """Edges after en: a double first period, a short second one, and edge
+    offsets that move each later period by the ripple fraction. The offsets
+    are zero at every even edge, so an even window reads exactly period."""
+    rises = [50e-9, 50e-9 + 2 * period]
+    for index in range(2, count):
+        offset = ripple * period * round(math.sin(math.pi * index / 2))
+        rises.append(rises[1] + (index - 1.006) * period + offset)
+    return rises
+
+
+write("start_up.txt", pulses(started(1.6 * REFERENCE, 14)), pulses(started(REFERENCE, 23)),
+      "ratio 1.6 (3.2 pF) from start-up, with 1% ripple on the periods")
+
+# The sensor runs at the reference period in test mode until 3 us, then at
+# 1.6 times it on the electrode, with one odd period after the change.
+LONG = 1.6 * REFERENCE
+before = [50e-9 + index * REFERENCE for index in range(10)]
+after = [before[-1] + 1.3 * REFERENCE]
+after += [after[0] + 0.7 * LONG + index * LONG for index in range(10)]
+write("mode_change.txt", pulses(before + after), pulses([50e-9 + index * REFERENCE for index in range(27)]),
+      "sensor from the reference period to 1.6 times it at 3 us, one odd period after the change")
