@@ -6,8 +6,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG  := signoff/tinycapratio.toml
 CORNER  ?= tt
+JOBS    ?= 1
 
-.PHONY: all sim test pytest cases signoff bench review coupling pulling mode-change clean
+.PHONY: all sim test pytest cases layout signoff bench review coupling pulling mode-change crossings clean
 
 all: test
 
@@ -33,13 +34,20 @@ cases:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
 test: cases pytest signoff
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+# The matched core's GDS in build/gds and its picture in doc.
+layout:
+	$(PYTHON) layout/tcr_core.py
 
 # ----------------------------------------------------------------------------
 # Design review runs
@@ -54,6 +62,26 @@ pulling:
 
 mode-change:
 	$(SIGNOFF) sim review/review.toml mode_change --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Crossing corners
+# ----------------------------------------------------------------------------
+# Every bench of review/crossings.toml at tt and at each crossing corner,
+# collected in build/crossings/table.md. JOBS=2 runs two at once.
+crossings:
+	SIGNOFF=$(SIGNOFF) $(PYTHON) review/crossings.py --jobs $(JOBS)
+
+# Test step designs, capacitor survey and MIM corner factor at each corner,
+# e.g. make step-options STEP_CORNERS="ss_cold_cap_low ff_hot_cap_high"
+STEP_CORNERS ?= tt ss_cold ff_hot
+
+.PHONY: step-options
+step-options:
+	@status=0; for corner in $(STEP_CORNERS); do \
+	  $(SIGNOFF) sim review/step.toml step_options --corner $$corner --out build/step_options/$$corner || status=1; \
+	  $(SIGNOFF) sim review/step.toml cap_corners --corner $$corner --out build/cap_corners/$$corner || status=1; \
+	  $(SIGNOFF) sim review/step.toml mim_factor --corner $$corner --out build/mim_factor/$$corner || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

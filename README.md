@@ -80,6 +80,7 @@ The make targets are listed in the table below.
 | make bench BENCH=gain CORNER=ss_cold | one bench at one corner |
 | make test | regenerates the test cases, runs pytest, then `signoff run` on each configuration in signoff/ |
 | make review | the design review runs (coupling, pulling, mode change) at tt |
+| make crossings | the block benches of review/crossings.toml at tt and at each crossing corner, collected in build/crossings/table.md |
 
 CI runs `.ci/run`, which installs pytest and calls `make test`. A whole
 sign-off run took 62 min on 8 cores, most of it in the ripple deck's
@@ -88,5 +89,6 @@ sign-off run took 62 min on 8 cores, most of it in the ripple deck's
 ## 4 Documents
 
 doc/design_review.rst holds the design review table and the results of the
-review runs, and doc/failures.rst the design failures met on the way, each
-with its cause and fix.
+review runs, doc/failures.rst the design failures met on the way, each
+with its cause and fix, and doc/crossings.rst the block benches at the
+crossing corners.
