@@ -33,6 +33,29 @@ Rpad    elec_force  elec  50
 Xcore vdd 0 vbp vbpc vbn vbnc vhold up_s up_bs dn_s dn_bs up_r up_br dn_r dn_br
 +     tsel tstep elec sense_s sense_r tcr_core
 
+* ----------------------------------------------------------------------------
+* Replicas of the sensor source and sink
+* ----------------------------------------------------------------------------
+* The extracted core renumbers its devices, so they cannot be probed by
+* name. Each replica is the same kit device at the same size, with its
+* terminals held at copies of the core's nets, and reports the vds and
+* vdsat of its original. The model's vds is taken inside the series
+* resistance and runs up to 0.6 mV under the net voltages.
+Ecopy_vdd           copy_vdd           0  vdd                 0  1
+Ecopy_vbp           copy_vbp           0  vbp                 0  1
+Ecopy_vbpc          copy_vbpc          0  vbpc                0  1
+Ecopy_vbn           copy_vbn           0  vbn                 0  1
+Ecopy_vbnc          copy_vbnc          0  vbnc                0  1
+Ecopy_source_mid_s  copy_source_mid_s  0  xcore.source_mid_s  0  1
+Ecopy_source_s      copy_source_s      0  xcore.source_s      0  1
+Ecopy_sink_mid_s    copy_sink_mid_s    0  xcore.sink_mid_s    0  1
+Ecopy_sink_s        copy_sink_s        0  xcore.sink_s        0  1
+
+XRP_s   copy_source_mid_s copy_vbp  copy_vdd          copy_vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=10  ad=11.6 as=11.6 pd=80.58 ps=80.58
+XRPC_s  copy_source_s     copy_vbpc copy_source_mid_s copy_vdd sky130_fd_pr__pfet_01v8_lvt W=4  L=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XRN_s   copy_sink_mid_s   copy_vbn  0                 0        sky130_fd_pr__nfet_01v8     W=4  L=13  ad=1.16 as=1.16 pd=8.58  ps=8.58
+XRNC_s  copy_sink_s       copy_vbnc copy_sink_mid_s   0        sky130_fd_pr__nfet_01v8     W=2  L=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
+
 * comparator with both inputs at the tap
 Vsel  sel       0  {charging * vsup}
 Vinp  inp       0  {tap}
@@ -42,8 +65,8 @@ Cout  out       0  10f
 .control
 * charging: source pair and comparator input pair
 op
-let source_mv  = (abs(@m.xcore.xmp_s.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xmp_s.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
-let cascode_mv = (abs(@m.xcore.xmpc_s.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xmpc_s.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let source_mv  = (abs(@m.xrp_s.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrp_s.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let cascode_mv = (abs(@m.xrpc_s.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrpc_s.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 let pair_inp_mv = (@m.xcomp.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcomp.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * 1000
 let pair_ref_mv = (@m.xcomp.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcomp.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * 1000
 echo "source_margin_mv = $&source_mv"
@@ -55,8 +78,8 @@ echo "pair_drain_ref_margin_mv = $&pair_ref_mv"
 alterparam charging=0
 reset
 op
-let sink_mv    = (@m.xcore.xmn_s.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xmn_s.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-let sinkc_mv   = (@m.xcore.xmnc_s.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xmnc_s.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+let sink_mv    = (@m.xrn_s.msky130_fd_pr__nfet_01v8[vds] - @m.xrn_s.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+let sinkc_mv   = (@m.xrnc_s.msky130_fd_pr__nfet_01v8[vds] - @m.xrnc_s.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
 let tail_mv    = (@m.xcomp.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xcomp.xm5.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
 echo "sink_margin_mv = $&sink_mv"
 echo "sink_cascode_margin_mv = $&sinkc_mv"

@@ -56,6 +56,6 @@ XMNBB diode_c vbnc  vss     vss sky130_fd_pr__nfet_01v8     W=0.5  L=20   ad=0.1
 * ----------------------------------------------------------------------------
 XMPE  cmp_mid vbp   vdd     vdd sky130_fd_pr__pfet_01v8_lvt W=40   L=10   ad=11.6   as=11.6   pd=80.58 ps=80.58 $ core source replica
 XMPCE vbcmp   vbpc  cmp_mid vdd sky130_fd_pr__pfet_01v8_lvt W=4    L=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  $ core cascode replica
-XMNE  vbcmp   vbcmp vss     vss sky130_fd_pr__nfet_01v8     W=2    L=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  $ comparator mirror unit
+XMNE  vbcmp   vbcmp vss     vss sky130_fd_pr__nfet_01v8     W=6    L=1    ad=1.74   as=1.74   pd=12.58 ps=12.58 $ comparator mirror unit
 
 .ends tcr_bias

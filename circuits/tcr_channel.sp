@@ -19,6 +19,7 @@ Xcomp_s  vdd vss sense_s vh_s vl_s ph_s pl_s sel_s vbcmp cmp_s  tcr_comp
 Xcomp_r  vdd vss sense_r vh_r vl_r ph_r pl_r sel_r vbcmp cmp_r  tcr_comp
 Xlatch_s vdd vss cmp_s en up_s up_bs dn_s dn_bs sel_s osc_s     tcr_latch
 Xlatch_r vdd vss cmp_r en up_r up_br dn_r dn_br sel_r osc_r     tcr_latch
+Xdecap   vdd vss                                                tcr_decap
 
 * ----------------------------------------------------------------------------
 * Wire loads

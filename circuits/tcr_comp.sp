@@ -8,11 +8,11 @@
 * Input stage
 * ----------------------------------------------------------------------------
 
-XM1   drain_inp      inp            tail           vss  sky130_fd_pr__nfet_01v8_lvt W=14    L=0.35  ad=4.06   as=4.06   pd=28.58  ps=28.58        $ tail margin at V_L, ss_cold
-XM2   drain_ref      ref            tail           vss  sky130_fd_pr__nfet_01v8_lvt W=14    L=0.35  ad=4.06   as=4.06   pd=28.58  ps=28.58        $ matches XM1
+XM1   drain_inp      inp            tail           vss  sky130_fd_pr__nfet_01v8_lvt W=5    L=0.35  ad=1.45   as=1.45   pd=10.58  ps=10.58        $ small gate, little charge from the taps
+XM2   drain_ref      ref            tail           vss  sky130_fd_pr__nfet_01v8_lvt W=5    L=0.35  ad=1.45   as=1.45   pd=10.58  ps=10.58        $ matches XM1
 XM3   drain_inp      drain_inp      vdd            vdd  sky130_fd_pr__pfet_01v8     W=0.7   L=0.15  ad=0.203  as=0.203  pd=1.98   ps=1.98         $ short diode, drain margin at V_H
 XM4   drain_ref      drain_ref      vdd            vdd  sky130_fd_pr__pfet_01v8     W=0.7   L=0.15  ad=0.203  as=0.203  pd=1.98   ps=1.98         $ matches XM3
-XM5   tail           vbcmp          vss            vss  sky130_fd_pr__nfet_01v8     W=2     L=1     ad=0.58   as=0.58   pd=4.58   ps=4.58    m=2  $ 10 uA tail, 2x vbcmp diode
+XM5   tail           vbcmp          vss            vss  sky130_fd_pr__nfet_01v8     W=6     L=1     ad=1.74   as=1.74   pd=12.58   ps=12.58    m=2  $ 10 uA tail, low Vdsat for margin at V_L
 
 * ----------------------------------------------------------------------------
 * Mirror stage
@@ -24,7 +24,7 @@ XM5   tail           vbcmp          vss            vss  sky130_fd_pr__nfet_01v8 
 
 XM6   stage2         drain_ref      vdd            vdd  sky130_fd_pr__pfet_01v8     W=1.4   L=0.15  ad=0.406  as=0.406  pd=3.38   ps=3.38         $ 2x XM4 current
 XM7   fold           drain_inp      vdd            vdd  sky130_fd_pr__pfet_01v8     W=1.4   L=0.15  ad=0.406  as=0.406  pd=3.38   ps=3.38         $ matches XM6
-XM8   fold           fold           vss            vss  sky130_fd_pr__nfet_01v8_lvt W=0.7   L=0.25  ad=0.203  as=0.203  pd=1.98   ps=1.98         $ lvt, small and well matched
+XM8   fold           fold           vss            vss  sky130_fd_pr__nfet_01v8_lvt W=0.7   L=0.25  ad=0.203  as=0.203  pd=1.98   ps=1.98         $ lvt, matched
 XM9   stage2         fold           vss            vss  sky130_fd_pr__nfet_01v8_lvt W=0.7   L=0.25  ad=0.203  as=0.203  pd=1.98   ps=1.98         $ matches XM8
 
 * ----------------------------------------------------------------------------
@@ -53,12 +53,8 @@ XM18  near           sel_b          vss            vss  sky130_fd_pr__nfet_01v8 
 XM19  near           sel_b          vdd            vdd  sky130_fd_pr__pfet_01v8     W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26         $ minimum inverter
 XM20  near_1         near           vss            vss  sky130_fd_pr__nfet_01v8     W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42         $ minimum inverter
 XM21  near_1         near           vdd            vdd  sky130_fd_pr__pfet_01v8     W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26         $ minimum inverter
-XM22  near_2         near_1         vss            vss  sky130_fd_pr__nfet_01v8     W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42         $ minimum inverter
-XM23  near_2         near_1         vdd            vdd  sky130_fd_pr__pfet_01v8     W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26         $ minimum inverter
-XM24  near_3         near_2         vss            vss  sky130_fd_pr__nfet_01v8     W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42         $ minimum inverter
-XM25  near_3         near_2         vdd            vdd  sky130_fd_pr__pfet_01v8     W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26         $ minimum inverter
-XM26  late           near_3         vss            vss  sky130_fd_pr__nfet_01v8     W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42         $ minimum inverter
-XM27  late           near_3         vdd            vdd  sky130_fd_pr__pfet_01v8     W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26         $ minimum inverter
+XM26  late           near_1         vss            vss  sky130_fd_pr__nfet_01v8     W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42         $ minimum inverter
+XM27  late           near_1         vdd            vdd  sky130_fd_pr__pfet_01v8     W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26         $ minimum inverter
 
 * ----------------------------------------------------------------------------
 * Precharge pulse delay
@@ -72,23 +68,19 @@ XM32  held_b         slow_2         vss            vss  sky130_fd_pr__nfet_01v8 
 XM33  held_b         slow_2         vdd            vdd  sky130_fd_pr__pfet_01v8     W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26         $ minimum inverter
 XM34  held           held_b         vss            vss  sky130_fd_pr__nfet_01v8     W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42         $ minimum inverter
 XM35  held           held_b         vdd            vdd  sky130_fd_pr__pfet_01v8     W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26         $ minimum inverter
-XM36  held_1         held           vss            vss  sky130_fd_pr__nfet_01v8     W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42         $ minimum inverter
-XM37  held_1         held           vdd            vdd  sky130_fd_pr__pfet_01v8     W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26         $ minimum inverter
-XM38  held_late      held_1         vss            vss  sky130_fd_pr__nfet_01v8     W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42         $ minimum inverter
-XM39  held_late      held_1         vdd            vdd  sky130_fd_pr__pfet_01v8     W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26         $ minimum inverter
 
 * ----------------------------------------------------------------------------
 * Switch gate logic
 * ----------------------------------------------------------------------------
 
 XM40  high_off       near           high_stack     vss  sky130_fd_pr__nfet_01v8     W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26         $ stacked pull-down
-XM41  high_stack     held_late      vss            vss  sky130_fd_pr__nfet_01v8     W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26         $ stacked pull-down
+XM41  high_stack     held           vss            vss  sky130_fd_pr__nfet_01v8     W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26         $ stacked pull-down
 XM42  high_off       near           vdd            vdd  sky130_fd_pr__pfet_01v8     W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26         $ minimum pull-up
-XM43  high_off       held_late      vdd            vdd  sky130_fd_pr__pfet_01v8     W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26         $ minimum pull-up
+XM43  high_off       held           vdd            vdd  sky130_fd_pr__pfet_01v8     W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26         $ minimum pull-up
 XM44  low_on         near           vss            vss  sky130_fd_pr__nfet_01v8     W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42         $ minimum pull-down
-XM45  low_on         held_late      vss            vss  sky130_fd_pr__nfet_01v8     W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42         $ minimum pull-down
+XM45  low_on         held           vss            vss  sky130_fd_pr__nfet_01v8     W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42         $ minimum pull-down
 XM46  low_stack      near           vdd            vdd  sky130_fd_pr__pfet_01v8     W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94   ps=3.94         $ stacked pull-up
-XM47  low_on         held_late      low_stack      vdd  sky130_fd_pr__pfet_01v8     W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94   ps=3.94         $ stacked pull-up
+XM47  low_on         held           low_stack      vdd  sky130_fd_pr__pfet_01v8     W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94   ps=3.94         $ stacked pull-up
 XM48  pre_high_off   late           pre_high_stack vss  sky130_fd_pr__nfet_01v8     W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26         $ stacked pull-down
 XM49  pre_high_stack held_b         vss            vss  sky130_fd_pr__nfet_01v8     W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26         $ stacked pull-down
 XM50  pre_high_off   late           vdd            vdd  sky130_fd_pr__pfet_01v8     W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26         $ minimum pull-up

@@ -63,21 +63,20 @@ XRM50  vdd        main_49    vss  sky130_fd_pr__res_high_po   w=0.69 l=5.4     $
 * ----------------------------------------------------------------------------
 * Tap filters
 * ----------------------------------------------------------------------------
-* One RC per comparator on each tap. The 100k series resistor isolates the
-* two comparators' filter nodes from each other through the shared tap.
-XRFHS  tap_h      vh_s       vss  sky130_fd_pr__res_high_po   w=0.35 l=99      $ 100k, tau 0.7 to 0.9 us
-XRFLS  tap_l      vl_s       vss  sky130_fd_pr__res_high_po   w=0.35 l=99      $ 100k, tau 0.7 to 0.9 us
-XRFHR  tap_h      vh_r       vss  sky130_fd_pr__res_high_po   w=0.35 l=99      $ 100k, tau 0.7 to 0.9 us
-XRFLR  tap_l      vl_r       vss  sky130_fd_pr__res_high_po   w=0.35 l=99      $ 100k, tau 0.7 to 0.9 us
+* One RC per comparator on each tap. Each reference input still draws a
+* few fC a period through its own resistor, by an amount that follows its
+* oscillator's frequency, so the resistor is kept small and the capacitor
+* large: the sag then differs between sensor and reference by under 0.02%
+* of the swing. lvt gates stay in inversion down to V_L at ss, 0 C.
+XRFHS  tap_h      vh_s       vss  sky130_fd_pr__res_high_po   w=0.35 l=24.8    $ 25k, tau 0.7 to 1.2 us with the ladder
+XRFLS  tap_l      vl_s       vss  sky130_fd_pr__res_high_po   w=0.35 l=24.8    $ 25k, tau 0.7 to 1.2 us with the ladder
+XRFHR  tap_h      vh_r       vss  sky130_fd_pr__res_high_po   w=0.35 l=24.8    $ 25k, tau 0.7 to 1.2 us with the ladder
+XRFLR  tap_l      vl_r       vss  sky130_fd_pr__res_high_po   w=0.35 l=24.8    $ 25k, tau 0.7 to 1.2 us with the ladder
 
-XCFHS1 vh_s       vss             sky130_fd_pr__cap_mim_m3_1  w=30 l=30        $ two 1.8 pF halves, >= 3 pF at cap low
-XCFHS2 vh_s       vss             sky130_fd_pr__cap_mim_m3_1  w=30 l=30        $ two 1.8 pF halves, >= 3 pF at cap low
-XCFLS1 vl_s       vss             sky130_fd_pr__cap_mim_m3_1  w=30 l=30        $ two 1.8 pF halves, >= 3 pF at cap low
-XCFLS2 vl_s       vss             sky130_fd_pr__cap_mim_m3_1  w=30 l=30        $ two 1.8 pF halves, >= 3 pF at cap low
-XCFHR1 vh_r       vss             sky130_fd_pr__cap_mim_m3_1  w=30 l=30        $ two 1.8 pF halves, >= 3 pF at cap low
-XCFHR2 vh_r       vss             sky130_fd_pr__cap_mim_m3_1  w=30 l=30        $ two 1.8 pF halves, >= 3 pF at cap low
-XCFLR1 vl_r       vss             sky130_fd_pr__cap_mim_m3_1  w=30 l=30        $ two 1.8 pF halves, >= 3 pF at cap low
-XCFLR2 vl_r       vss             sky130_fd_pr__cap_mim_m3_1  w=30 l=30        $ two 1.8 pF halves, >= 3 pF at cap low
+XCFHS  vss        vh_s       vss  vss  sky130_fd_pr__nfet_01v8_lvt  W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2  $ 6.6 pF gate
+XCFLS  vss        vl_s       vss  vss  sky130_fd_pr__nfet_01v8_lvt  W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2  $ 6.6 pF gate
+XCFHR  vss        vh_r       vss  vss  sky130_fd_pr__nfet_01v8_lvt  W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2  $ 6.6 pF gate
+XCFLR  vss        vl_r       vss  vss  sky130_fd_pr__nfet_01v8_lvt  W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2  $ 6.6 pF gate
 
 * ----------------------------------------------------------------------------
 * Sensor precharge divider
