@@ -111,28 +111,31 @@ XMHDP   plate_ref    vdd     vhold        vdd sky130_fd_pr__pfet_01v8_lvt W=0.42
 * ----------------------------------------------------------------------------
 * Capacitors, 0.2 pF cap_mim_m3_1 units
 * ----------------------------------------------------------------------------
-XCR01   plate_ref    vss                      sky130_fd_pr__cap_mim_m3_1  W=9.85 L=9.85                                       $ reference unit
-XCR02   plate_ref    vss                      sky130_fd_pr__cap_mim_m3_1  W=9.85 L=9.85                                       $ reference unit
-XCR03   plate_ref    vss                      sky130_fd_pr__cap_mim_m3_1  W=9.85 L=9.85                                       $ reference unit
-XCR04   plate_ref    vss                      sky130_fd_pr__cap_mim_m3_1  W=9.85 L=9.85                                       $ reference unit
-XCR05   plate_ref    vss                      sky130_fd_pr__cap_mim_m3_1  W=9.85 L=9.85                                       $ reference unit
-XCR06   plate_ref    vss                      sky130_fd_pr__cap_mim_m3_1  W=9.85 L=9.85                                       $ reference unit
-XCR07   plate_ref    vss                      sky130_fd_pr__cap_mim_m3_1  W=9.85 L=9.85                                       $ reference unit
-XCR08   plate_ref    vss                      sky130_fd_pr__cap_mim_m3_1  W=9.85 L=9.85                                       $ reference unit
-XCR09   plate_ref    vss                      sky130_fd_pr__cap_mim_m3_1  W=9.85 L=9.85                                       $ reference unit
-XCR10   plate_ref    vss                      sky130_fd_pr__cap_mim_m3_1  W=9.85 L=9.85                                       $ reference unit
+* Units are drawn 9.55 um square, not 9.85, because extraction adds about
+* 12 fF of edge and strap capacitance to each, and the reference must read
+* 2.0 pF against the electrode.
+XCR01   plate_ref    vss                      sky130_fd_pr__cap_mim_m3_1  W=9.55 L=9.55                                       $ reference unit
+XCR02   plate_ref    vss                      sky130_fd_pr__cap_mim_m3_1  W=9.55 L=9.55                                       $ reference unit
+XCR03   plate_ref    vss                      sky130_fd_pr__cap_mim_m3_1  W=9.55 L=9.55                                       $ reference unit
+XCR04   plate_ref    vss                      sky130_fd_pr__cap_mim_m3_1  W=9.55 L=9.55                                       $ reference unit
+XCR05   plate_ref    vss                      sky130_fd_pr__cap_mim_m3_1  W=9.55 L=9.55                                       $ reference unit
+XCR06   plate_ref    vss                      sky130_fd_pr__cap_mim_m3_1  W=9.55 L=9.55                                       $ reference unit
+XCR07   plate_ref    vss                      sky130_fd_pr__cap_mim_m3_1  W=9.55 L=9.55                                       $ reference unit
+XCR08   plate_ref    vss                      sky130_fd_pr__cap_mim_m3_1  W=9.55 L=9.55                                       $ reference unit
+XCR09   plate_ref    vss                      sky130_fd_pr__cap_mim_m3_1  W=9.55 L=9.55                                       $ reference unit
+XCR10   plate_ref    vss                      sky130_fd_pr__cap_mim_m3_1  W=9.55 L=9.55                                       $ reference unit
 
-XCT01   plate_test   vss                      sky130_fd_pr__cap_mim_m3_1  W=9.85 L=9.85                                       $ test unit
-XCT02   plate_test   vss                      sky130_fd_pr__cap_mim_m3_1  W=9.85 L=9.85                                       $ test unit
-XCT03   plate_test   vss                      sky130_fd_pr__cap_mim_m3_1  W=9.85 L=9.85                                       $ test unit
-XCT04   plate_test   vss                      sky130_fd_pr__cap_mim_m3_1  W=9.85 L=9.85                                       $ test unit
-XCT05   plate_test   vss                      sky130_fd_pr__cap_mim_m3_1  W=9.85 L=9.85                                       $ test unit
-XCT06   plate_test   vss                      sky130_fd_pr__cap_mim_m3_1  W=9.85 L=9.85                                       $ test unit
-XCT07   plate_test   vss                      sky130_fd_pr__cap_mim_m3_1  W=9.85 L=9.85                                       $ test unit
-XCT08   plate_test   vss                      sky130_fd_pr__cap_mim_m3_1  W=9.85 L=9.85                                       $ test unit
-XCT09   plate_test   vss                      sky130_fd_pr__cap_mim_m3_1  W=9.85 L=9.85                                       $ test unit
-XCT10   plate_test   vss                      sky130_fd_pr__cap_mim_m3_1  W=9.85 L=9.85                                       $ test unit
+XCT01   plate_test   vss                      sky130_fd_pr__cap_mim_m3_1  W=9.55 L=9.55                                       $ test unit
+XCT02   plate_test   vss                      sky130_fd_pr__cap_mim_m3_1  W=9.55 L=9.55                                       $ test unit
+XCT03   plate_test   vss                      sky130_fd_pr__cap_mim_m3_1  W=9.55 L=9.55                                       $ test unit
+XCT04   plate_test   vss                      sky130_fd_pr__cap_mim_m3_1  W=9.55 L=9.55                                       $ test unit
+XCT05   plate_test   vss                      sky130_fd_pr__cap_mim_m3_1  W=9.55 L=9.55                                       $ test unit
+XCT06   plate_test   vss                      sky130_fd_pr__cap_mim_m3_1  W=9.55 L=9.55                                       $ test unit
+XCT07   plate_test   vss                      sky130_fd_pr__cap_mim_m3_1  W=9.55 L=9.55                                       $ test unit
+XCT08   plate_test   vss                      sky130_fd_pr__cap_mim_m3_1  W=9.55 L=9.55                                       $ test unit
+XCT09   plate_test   vss                      sky130_fd_pr__cap_mim_m3_1  W=9.55 L=9.55                                       $ test unit
+XCT10   plate_test   vss                      sky130_fd_pr__cap_mim_m3_1  W=9.55 L=9.55                                       $ test unit
 
-XCS01   plate_step   vss                      sky130_fd_pr__cap_mim_m3_1  W=9.85 L=9.85                                       $ step unit
+XCS01   plate_step   vss                      sky130_fd_pr__cap_mim_m3_1  W=9.55 L=9.55                                       $ step unit
 
 .ends tcr_core

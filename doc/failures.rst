@@ -111,6 +111,146 @@ switchover is a chain of fast edges (comparator stages, latch, switch
 drivers, precharge logic, blanking) that the simulator follows in 150 to
 270 short steps. Those steps, not the ramps, take 80% of the time points.
 
-Fix: none yet. The precharge and blanking logic is off the timing path and
-can be given slower edges, and the ripple run can start from a settled
-operating point. Both are open.
+Fix: in part. The comparator's select chain lost four of its inverters,
+the benches read four periods after two discarded instead of eight, the
+gain and step decks change mode inside one run as the counter does, and
+the ripple deck reads a few periods in the coherent case instead of 128
+(doc/cost.rst). The 1 ns maximum step stays, because a 2 ns
+step moved the reference oscillator's edges by nanoseconds within a few
+periods in runs made by hand, and the ramps alone then cost 1,000 time
+points a microsecond.
+
+8 Supply shift at 3.2 pF, second attempt
+----------------------------------------
+
+The first channel read 12.1, 10.2 and 14.5 fF of supply shift at 3.2 pF
+at tt, ss_cold and ff_hot (CI sign-off run of the first channel), against
+10 fF.
+
+Cause: every time-like delay of the loop acts as a capacitance
+C_d = (t_dH + t_dL) I / dV common to both nodes. dV grows 22% from 1.62
+to 1.98 V while I is fixed, and the comparator's time-like delay fell by
+a further 20% over the same range, because each of its five stages runs
+faster with more headroom. The comparator alone moved C_d from 43.6 to
+28.3 fF at tt (bench/comp.sp on the first comparator), and the reading's
+sensitivity to a common capacitance is 0.6 at tt and 0.8 at ff_hot at
+3.2 pF.
+
+Fix: a faster comparator (fourth cut). The input pair went from 14 to
+5 um wide, which cuts the capacitance on the first-stage nodes, the tail
+and its bias diode became three times wider for the margin at V_L, and
+the select chain lost four inverters. The comparator's t_d fell to 1.22 ns
+at 1.62 V and 0.98 ns at 1.98 V at tt, and its C_d now moves from 34.4 to
+22.6 fF (-11.8 fF, bench/comp.sp at tt). The whole-loop budget of 2 fF is
+still missed, because the remaining delay still falls with the supply.
+Variants tried through bench/comp.sp and not kept: cross-coupled first
+stage loads (with and without hysteresis), a mirror-loaded two-stage
+comparator, a single output inverter, lvt loads, a doubled mirror stage
+and current-starved output inverters. Each was slower or moved C_d as
+much. The row's figures are in the README's results table.
+
+9 Tap drain that followed the period
+------------------------------------
+
+The first channel's V_L filters sagged 1.63 mV (sensor) and 2.10 mV
+(reference) while running at 3.2 pF and 2.0 pF, so the two swings
+differed by 0.145%, about -4.6 fF at 3.2 pF, and the reference period
+drifted 1% over the first 3 us after en.
+
+Cause: on the falling ramp the input pair's common source follows the
+input down while the reference input sits on V_L, so the reference
+device's gate and drain capacitance take charge from the V_L filter every
+period. The filter's 100 kohm turned that charge into a sag proportional to
+the oscillator's frequency.
+
+Fix: the smaller input pair takes about 2.4 times less charge, and each
+filter is now 25 kohm into 6.6 pF of nfet_01v8_lvt gate instead of
+100 kohm into 3.6 pF of MIM. The time constant with the ladder stays 0.7
+to 1.2 us, so 23 MHz ripple is still held below 0.3 mV pp. The taps
+review run (`make taps`) gives the swing difference in the README.
+
+10 Step row, second and third attempts
+--------------------------------------
+
+The scaled 100 fF step reads the electrode against the on-chip step, so
+it carries the step's own corner. Two other step devices were tried, each
+sized to equal the MIM step at tt and switched as the MIM step is. The
+figures come from the core-level capacitance deck review/step_options.sp
+(`make step-options`), which reads the scaled step without loop dynamics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step device
+     - tt
+     - ss_cold
+     - ff_hot
+     - Gain row, estimate
+   * - MIM (first attempt, kept)
+     - -0.99%
+     - -12.81%
+     - +13.33%
+     - -4.1, -5.5, -3.6%
+   * - nfet_01v8 gate, W 5.25 L 5 (second)
+     - -0.98%
+     - +0.30%
+     - -1.55%
+     - -4.1, -17.9, +11.0%
+   * - MIM and cap_var_lvt in parallel (third)
+     - -1.00%
+     - -1.28%
+     - -0.91%
+     - -4.1, -16.6, +10.2%
+
+Cause: the gain row needs the step to follow the MIM reference, and the
+step row needs it to be absolute. With the kit's MIM spread of +13.6% and
+-12.7% (bench cap_corners, `make step-options`) the two ranges are about
+11% apart at ss_cold, and would overlap only for a spread under about
+9.7%. Every metal capacitor of the kit moves with the MIM, and the front
+end capacitors follow the process corner instead.
+
+Fix: none that holds both rows. The MIM step stays, the locked step row
+stays unmet with its best figure, and two project rows gate what can be
+reached: the scaled step within 3% at tt, and within 3% at every corner
+after the simulated MIM corner factor (bench/mim_factor.sp) is divided
+out. The blended step of the third attempt also holds only on the locked
+pairing of process and cap corners, and reads +11.6% and -11.2% at the
+crossings ss with cap low and ff with cap high.
+
+11 Single-gate keeper latch
+---------------------------
+
+A latch whose state node follows cmp through one tri-state gate, held by
+a weak keeper, was tried to take two gates out of the loop. Its set delay
+was 0.60 ns at tt against 0.27 ns for the set/reset latch
+(bench/latch.sp on the variant, which is not kept), because the three-high PMOS stack drives the state node
+slowly, and the 3.2 pF supply shift grew. Fix: the set/reset latch stays.
+
+12 Bond-wire supply
+-------------------
+
+With a 1.5 nH bond wire and an undamped MOS bank of about 28 pF the supply
+rang at about 700 MHz at every latch edge, and the channel transients took
+many more short steps than with a resistive supply (runs made by hand).
+
+Cause: the kit's MOS model gives the bank's channels no series resistance.
+
+Fix: tcr_decap puts 12 ohm of res_high_po in series with the bank, close
+to the 7 ohm of sqrt(L / C). bench/decap.sp reads a transfer peak of 1.17
+and a 16.6 mV droop for a 1.5 mA, 50 ps edge at tt.
+
+13 Source cascode at fast and hot silicon, low supply
+-----------------------------------------------------
+
+At the crossing ff, 1.62 V, 70 C the source cascode leaves saturation at
+V_H by 61 mV (headroom bench, `make crossings`), while the source below
+it keeps 82 mV, so the source current at V_H falls 0.9% below its value at
+V_L, against 0.3% at tt. Both oscillators carry the same sources over the
+same range, so the reading moves much less than the current.
+
+Cause: at 1.62 V, V_H leaves 0.52 V for the source and its cascode, and
+the cascode gate bias from a long pfet_01v8_lvt diode does not follow the
+lvt threshold far enough at fast and hot silicon.
+
+Fix: none yet. Listed in doc/crossings.rst. The locked headroom row is
+judged at ss_cold, where every margin holds.

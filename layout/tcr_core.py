@@ -144,7 +144,7 @@ RISER = 0.4             # met3 width
 SLOT = 0.9              # x taken by a riser
 COLUMN_GAP = 0.4
 VT_GAP = 0.9            # between columns of different threshold implants
-UNIT = 9.85             # cap_mim_m3_1 of 0.2 pF
+UNIT = 9.55             # cap_mim_m3_1, 0.2 pF with its extracted edge
 UNIT_GAP = 2.0
 PLATE_WIRE = 0.5        # met4 straps and drops
 
