@@ -94,12 +94,12 @@ foreach index 0 1 2
   * below are judged. A measure that fails still reports an error.
 
   * release from en low, then reset and set toggles
-  meas tran en_release   trig v(en)  val=$&half rise=1          targ v(up) val=$&half rise=1          > /dev/null
+  meas tran en_release   trig v(en)  val=$&half rise=1          targ v(up_b) val=$&half fall=1        > /dev/null
   meas tran reset_up     trig v(cmp) val=$&half rise=1 td=190n  targ v(up) val=$&half fall=1 td=190n  > /dev/null
   meas tran reset_dn     trig v(cmp) val=$&half rise=1 td=190n  targ v(dn) val=$&half rise=1 td=190n  > /dev/null
   meas tran set_up       trig v(cmp) val=$&half fall=1 td=390n  targ v(up) val=$&half rise=1 td=390n  > /dev/null
   meas tran set_dn       trig v(cmp) val=$&half fall=1 td=390n  targ v(dn) val=$&half fall=1 td=390n  > /dev/null
-  meas tran en_disable   trig v(en)  val=$&half fall=1          targ v(up) val=$&half fall=1 td=590n  > /dev/null
+  meas tran en_disable   trig v(en)  val=$&half fall=1          targ v(up_b) val=$&half rise=1 td=590n > /dev/null
 
   * blanking, from each toggle until armed again
   meas tran blank_reset  trig v(up)  val=$&half fall=1 td=190n  targ v(xlatch.armed) val=$&half rise=1 td=190n  > /dev/null
@@ -110,11 +110,12 @@ foreach index 0 1 2
   meas tran kick_reset   max v(up) from=210n to=350n  > /dev/null
   meas tran kick_set     min v(up) from=410n to=550n  > /dev/null
 
-  * discharge state held while cmp toggles under en low
-  meas tran up_max       max v(up)   from=620n to=750n  > /dev/null
+  * idle state held while cmp toggles under en low: both sources on their
+  * dumps (up_b and dn_b high, dn low) and the source's NMOS switch on (up high)
+  meas tran up_min       min v(up)   from=620n to=750n  > /dev/null
   meas tran up_b_min     min v(up_b) from=620n to=750n  > /dev/null
-  meas tran dn_min       min v(dn)   from=620n to=750n  > /dev/null
-  meas tran dn_b_max     max v(dn_b) from=620n to=750n  > /dev/null
+  meas tran dn_max       max v(dn)   from=620n to=750n  > /dev/null
+  meas tran dn_b_min     min v(dn_b) from=620n to=750n  > /dev/null
 
   let delay_set_up    = set_up * 1e9
   let delay_set_dn    = set_dn * 1e9
@@ -140,13 +141,13 @@ foreach index 0 1 2
     let blank = blank_reset_ns
   end
 
-  * worst distance of an output from its discharge level
+  * worst distance of an output from its idle level
   let supply_v = v(supply)[0]
   let deviations = vector(4)
-  let deviations[0] = up_max
+  let deviations[0] = supply_v - up_min
   let deviations[1] = supply_v - up_b_min
-  let deviations[2] = supply_v - dn_min
-  let deviations[3] = dn_b_max
+  let deviations[2] = dn_max
+  let deviations[3] = supply_v - dn_b_min
   let en_low_error = vecmax(deviations) * 1000
 
   echo "delay_set{$suffix}_ns = $&delay_set"

@@ -83,15 +83,26 @@ XMTP   charge    vss       charge_tg vdd  sky130_fd_pr__pfet_01v8  W=2 L=0.15 ad
 * ----------------------------------------------------------------------------
 * Switch drivers
 * ----------------------------------------------------------------------------
-XMUN   up        charge_b  vss       vss  sky130_fd_pr__nfet_01v8  W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ 15 fF of switch gates
-XMUP   up        charge_b  vdd       vdd  sky130_fd_pr__pfet_01v8  W=2.4 L=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38       $ 15 fF of switch gates
-XMBN   dn_b      charge_b  vss       vss  sky130_fd_pr__nfet_01v8  W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ 15 fF of switch gates
-XMBP   dn_b      charge_b  vdd       vdd  sky130_fd_pr__pfet_01v8  W=2.4 L=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38       $ 15 fF of switch gates
+* With en low the source and the sink both sit on their rail dumps, as
+* between ramps, and the node reaches vss through the source's own NMOS
+* switch and dump. Parking the sink on a node at 0 V instead puts both
+* sinks in triode, and taking them out at en kicks vbn by about 20 mV,
+* which the bias takes a microsecond to recover.
+XMUN   up        charge_b  up_1      vss  sky130_fd_pr__nfet_01v8  W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ NAND with en, 15 fF of switch gates
+XMUE   up_1      en        vss       vss  sky130_fd_pr__nfet_01v8  W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ NAND with en
+XMUP   up        charge_b  vdd       vdd  sky130_fd_pr__pfet_01v8  W=2.4 L=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38       $ NAND with en
+XMUQ   up        en        vdd       vdd  sky130_fd_pr__pfet_01v8  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ static, minimum
+XMBN   dn_b      charge_b  dn_b_1    vss  sky130_fd_pr__nfet_01v8  W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ NAND with en, 15 fF of switch gates
+XMBE   dn_b_1    en        vss       vss  sky130_fd_pr__nfet_01v8  W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ NAND with en
+XMBP   dn_b      charge_b  vdd       vdd  sky130_fd_pr__pfet_01v8  W=2.4 L=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38       $ NAND with en
+XMBQ   dn_b      en        vdd       vdd  sky130_fd_pr__pfet_01v8  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ static, minimum
 
 XMVN   up_b      charge_tg vss       vss  sky130_fd_pr__nfet_01v8  W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ 15 fF of switch gates
 XMVP   up_b      charge_tg vdd       vdd  sky130_fd_pr__pfet_01v8  W=2.4 L=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38       $ 15 fF of switch gates
-XMDN   dn        charge_tg vss       vss  sky130_fd_pr__nfet_01v8  W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ 15 fF of switch gates
-XMDP   dn        charge_tg vdd       vdd  sky130_fd_pr__pfet_01v8  W=2.4 L=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38       $ 15 fF of switch gates
+XMDN   dn        charge_tg vss       vss  sky130_fd_pr__nfet_01v8  W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ NOR with en_b, 15 fF of switch gates
+XMDE   dn        en_b      vss       vss  sky130_fd_pr__nfet_01v8  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ static, minimum
+XMDP   dn        charge_tg dn_1      vdd  sky130_fd_pr__pfet_01v8  W=4.8 L=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18     $ NOR with en_b
+XMDQ   dn_1      en_b      vdd       vdd  sky130_fd_pr__pfet_01v8  W=4.8 L=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18     $ NOR with en_b
 
 * ----------------------------------------------------------------------------
 * Reference select and output

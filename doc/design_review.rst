@@ -16,7 +16,9 @@ designed and joined, are added below in the same form.
 
 Each finding is listed with its failing case, its severity, the fix that the
 circuit carries (or the reason for none) and the test or run that covers it.
-Figures of findings 1 to 8 are the review's own arithmetic. Sign-off
+Findings 14 to 20 come from the review of the first channel and 22 to 25
+from a second review of the plan. Figures of findings 1 to 8 are the
+review's own arithmetic. Sign-off
 figures come from the `make test` run in CI, and the channel figures of
 findings 9 and 12 from the offset, current and step decks at tt. The
 comparator delay, its switching time and the tap filter time constants
@@ -91,14 +93,14 @@ corners named, which are not kept in the repository.
      - Comparator delay moves with the supply
      - The third cut moves t_d from 1.15 to 1.00 ns (V_H) over 1.62 to 1.98 V at tt, against the 5% budget
      - serious
-     - Not fixed yet. The delay comes from three gain stages whose bias does not track the supply
-     - supply_2p0 and supply_3p2 rows (2.0 pF met at 2.8 fF or less, 3.2 pF open)
+     - Fourth comparator cut, finding 14
+     - supply_2p0 and supply_3p2 rows
    * - 11
      - Steady charge drain from the own V_L tap
      - While the node falls to V_L the pair's common source follows it and couples about 4 fC a cycle through the reference device's gate. The coupling run reads a 0.47 mV sag of the own V_L filter at tt (budget 0.1 mV)
      - moderate
-     - Not fixed yet. The sag depends on the period, so it reads mainly at 3.2 pF. A shorter reference device or a buffered reference input would cut it
-     - coupling run; step and supply rows at 3.2 pF
+     - Smaller input pair and low-resistance filters, finding 16
+     - coupling and taps runs; step and supply rows at 3.2 pF
    * - 12
      - Step MIM read with its switch channel
      - The on step switch added its channel, about 8 fF, so the 0.2 pF step read 4.3% large and the scaled 100 fF step read -4.65% at tt
@@ -109,8 +111,93 @@ corners named, which are not kept in the repository.
      - CPU time of the channel decks
      - The start-up plus ten periods transient takes about 4 min of CPU at tt against 60 s, the 128-period ripple transient about 30 min a corner, and a whole sign-off run 62 min on 8 cores in CI against 25 min
      - moderate
-     - Not fixed yet. Each switchover costs 150 to 270 short time steps in the comparator, latch and precharge logic. A 1 nH bench supply inductance without decoupling doubled the count and was taken out of the bench
-     - timing of the sign-off run
+     - In part, finding 21
+     - doc/cost.rst
+
+   * - 14
+     - C_d follows t_d / VDD
+     - dV is 0.22 VDD and I is fixed, so even a flat delay moves C_d by 18% over 1.62 to 1.98 V, and the first comparator's delay also fell by about 20%. The first channel read 12.1 and 14.5 fF of supply shift at 3.2 pF at tt and ff_hot
+     - serious
+     - Fourth comparator cut (5 um pair, wider tail, shorter select chain): comparator C_d 34.4 fF at 1.62 V moving -11.8 fF at tt, against -15.3 fF before (bench/comp.sp). The 2 fF budget for the whole loop is still missed and written down in doc/failures.rst item 8
+     - supply_3p2 row at every corner; comp bench at both supply ends (comp.cd_shift_ff)
+   * - 15
+     - The whole loop sets C_d, not the comparator alone
+     - The loop delay of 2.6 to 3.2 ns against 1.06 ns for the comparator left about 60 fF of C_d on the reference node before any wiring
+     - serious
+     - The loop is measured block by block: comparator t_d and trip points from ramps at two slopes (bench/comp.sp) and latch toggle delay (bench/latch.sp), both at both supply ends
+     - gain row at ss_cold on the extracted core; comp and latch benches; model_agreement once the model exists
+   * - 16
+     - Period-dependent tap drain
+     - The V_L filters sagged 1.6 and 2.1 mV through their 100 kohm, so the two swings differed by 0.145% (-4.6 fF at 3.2 pF)
+     - serious
+     - Smaller input pair, 25 kohm filters into 6.6 pF of lvt gate (doc/failures.rst item 9)
+     - taps review run (swing difference); function_settling project row
+   * - 17
+     - Bias lines kicked at en
+     - Releasing en takes both sinks out of triode at once, which kicks vbn by about 20 mV and vbp by a few mV, and the bias settles over about 1 us. The first periods then run about 0.5% short, so a window that starts at the third period reads differently from a later one
+     - serious
+     - With en low the latch now parks both sources on their rail dumps, as between ramps, and pulls the node to vss through the source's own NMOS switch and dump, so releasing en is an ordinary switchover. The periods are flat from the second period on
+     - function_settling project row (function deck, two windows)
+   * - 18
+     - No decoupling, no supply inductance
+     - With 1 nH of bond wire and under 1 pF on vdd the supply rings at each latch edge
+     - moderate
+     - tcr_decap, a 28 pF MOS bank behind 12 ohm, and a 1.5 nH, 0.3 ohm bond wire in every bench. bench/decap.sp reads a transfer peak of 1.17 at tt
+     - decap bench; pulling and ripple runs on the bond-wire supply
+   * - 19
+     - Deck windows end at the last edge
+     - At ss_cold and 1.98 V the supply deck stopped 10 to 110 ns after the last edge it read
+     - moderate
+     - Every deck is sized from its worst period with at least one period of slack, and the ratio extraction refuses a window that does not fit, a spurious or missing edge, or an oscillator that stops
+     - every channel row; tests/test_ratio.py
+   * - 20
+     - Reference wiring against the gain row
+     - 12 fF of drawn straps on plate_ref takes the gain row past -6% at ss_cold
+     - serious
+     - Reference and test units in interleaved columns with their own straps, plate_step out through its own gap. Extraction adds about 12 fF of edge to every MIM unit, so the units are drawn 9.55 um square (doc/failures.rst item 14)
+     - gain, step and core_step rows on the extracted core
+   * - 21
+     - Simulation cost
+     - 160 core-minutes for one sign-off run
+     - serious
+     - Shorter windows, mode changes inside one run, a coherent ripple deck with short windows, four fewer inverters a comparator. The cost per deck is in doc/cost.rst
+     - doc/cost.rst from the CI run
+   * - 22
+     - Ripple bench never coherent
+     - No oscillator period was near a whole number of 23 MHz cycles, so 128 periods averaged the ripple error down about 70 times
+     - serious
+     - The ripple deck trims the bench bias until one oscillator's period is seven 23 MHz cycles, then the other's, and reports the worst shift over three ripple phases
+     - ripple row at every corner
+   * - 23
+     - Negative shifts pass
+     - A supply shift of -15 fF or a ripple shift of -6 fF met a row that has only a max
+     - serious
+     - supply.shift_2p0_ff, supply.shift_3p2_ff and ripple.shift_ff are magnitudes, tested with a known negative shift
+     - tests/test_ratio.py
+   * - 24
+     - Pulling checked from aligned phases only
+     - Both oscillators start in phase, and half a period is about 1,000 periods away, so a lock there would never show
+     - serious
+     - The pulling run starts the sensor at 0, 1/4, 1/2 and 3/4 of a period by the electrode's starting voltage
+     - pulling run (make pulling)
+   * - 25
+     - Waiving the step row waives the typical corner too
+     - With 8 fF on the test step, the scaled step reads -3.8% at tt while the gain row shows nothing
+     - serious
+     - Project rows step_tt (3% at tt) and step_mim (3% at every corner after the simulated MIM corner factor is divided out) gate what can be reached
+     - step_tt and step_mim rows
+   * - 26
+     - Source cascode at ff, 1.62 V, 70 C
+     - The source cascode leaves saturation at V_H by 61 mV at that crossing
+     - moderate
+     - Not fixed. 0.52 V is left for two devices there (doc/failures.rst item 13)
+     - make crossings (doc/crossings.rst)
+   * - 27
+     - Reference and test plates side by side
+     - The drawn array couples plate_ref to plate_test by 7.2 fF. In test mode both plates oscillate, so the two oscillators are coupled through it
+     - moderate
+     - Not fixed. A grounded met4 shield between columns would add capacitance to plate_ref, which the gain row cannot spare
+     - gain and step rows on the extracted core
 
 3 Review runs
 -------------

@@ -254,3 +254,42 @@ lvt threshold far enough at fast and hot silicon.
 
 Fix: none yet. Listed in doc/crossings.rst. The locked headroom row is
 judged at ss_cold, where every margin holds.
+
+14 Reference read 7% large on the extracted core
+------------------------------------------------
+
+With the core drawn from 9.85 um MIM units, the 2.6 pF electrode read
+-6.7% at tt and equal 2.0 pF capacitors read -5.5% on average over the
+offset seeds (a `signoff run signoff/tinycapratio.toml` on the extracted
+core), against -1.0% on the schematic.
+
+Cause: extraction adds about 11 fF of edge and strap capacitance to every
+unit (plate_ref carried 131 fF, `make layout` then layout/wiring.py after
+`signoff extract signoff/core.toml tcr_core`), on top of the model's own
+0.2 pF. The electrode is external and carries none of it.
+
+Fix: every unit, reference, test and step alike, is drawn 9.55 um square,
+so that each reads 0.2 pF with its edge (plate_ref now 125 fF of wiring on
+1.88 pF of MIM). Step and reference keep their ratio, so the gain and
+core_step rows do not move.
+
+15 Bias kicked when en releases the oscillators
+-----------------------------------------------
+
+With the taps fixed, the 2.6 pF reading over periods 3 to 10 still
+differed from the reading over periods 11 to 18 by 0.9 fF at tt and 2.0 fF
+at ff_hot (function_settling row, `signoff run` on the extracted core),
+against 0.5 fF. Both periods ran about 0.5% short for the first five
+periods and recovered over about 1 us.
+
+Cause: with en low the latch held each sink on its node at 0 V, so both
+sinks sat in triode. Releasing en took them into saturation at once, which
+kicked vbn by about 20 mV and vbp by a few mV (a probe of the function deck
+run by hand). Both oscillators ran fast until the bias recovered through
+its diodes, and the two oscillators' windows cover different spans of
+that recovery.
+
+Fix: with en low the latch now parks the source and the sink on their rail
+dumps, as between ramps, and the node reaches vss through the source's own
+NMOS switch and dump (up and dn_b become NAND gates with en, dn a NOR with
+en_b). The function deck then read 0.03 fF between the two windows at tt.
