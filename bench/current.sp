@@ -2,21 +2,24 @@ tinycapratio current: supply current over whole periods
 * ----------------------------------------------------------------------------
 * current.sp  average idd of the channel, 2.0 pF electrode
 * ----------------------------------------------------------------------------
-* Both oscillators run near 3.2 MHz. The average is taken over four
-* whole periods of the reference oscillator after start-up. The bench
-* bias current has its own supply and is not counted.
+* Both oscillators run near 3 MHz. The average is taken over four whole
+* periods of the reference oscillator after two discarded, and the run
+* ends one worst period (375 ns at tt) after the last edge read. The
+* bench bias current has its own supply and is not counted.
 
 .include fixture.sp
+.param t_en=1n
 Vsupply supply 0 DC {vsup}
 Vhalf   half   0 {vsup / 2}
 
 .control
+set num_threads=1
 save v(osc_r) v(half) i(vsupply)
-tran 0.5n 3.2u 0 1n
+tran 0.5n 3.12u 0 1n
 * a crossing of two vectors counts every edge, so the threshold is a number
 let threshold = v(half)[0]
-meas tran start when v(osc_r)=$&threshold rise=4
-meas tran stop  when v(osc_r)=$&threshold rise=8
+meas tran start when v(osc_r)=$&threshold rise=3
+meas tran stop  when v(osc_r)=$&threshold rise=7
 meas tran supply_avg avg i(vsupply) from=start to=stop
 let idd_ua = -supply_avg * 1e6
 echo "idd_ua = $&idd_ua"

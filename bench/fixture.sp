@@ -5,19 +5,19 @@
 * and changes them between runs with alterparam and reset. Each deck
 * brings its own supply source on node supply.
 
-.param vsup={vdd} celec=2.0p ripple=0
+.param vsup={vdd} celec=2.0p ripple=0 ripple_phase=0 ibias_value=5u
 .param t_en=100n tsel_on=0 tstep_on=0
-.param t_tsel=1 tsel_after={tsel_on}
+.param t_tsel=1  tsel_after={tsel_on}
+.param t_tstep=1 tstep_after={tstep_on}
 
 .include ../circuits/tcr_channel.sp
 
 * ----------------------------------------------------------------------------
 * Supply impedance
 * ----------------------------------------------------------------------------
-* 1 ohm of source and wiring resistance. A series inductance without
-* on-chip decoupling rings on every latch edge and doubles the CPU time,
-* so it is left out here.
-Rsupply  supply  vdd_pin  1
+* Bond wire and pad, damped by the channel's own decoupling
+Rbond    supply   bond     0.3
+Lbond    bond     vdd_pin  1.5n
 Xchannel vdd_pin 0 ibias elec en tsel tstep osc_s osc_r tcr_channel
 
 * ----------------------------------------------------------------------------
@@ -26,7 +26,7 @@ Xchannel vdd_pin 0 ibias elec en tsel tstep osc_s osc_r tcr_channel
 * The 5 uA comes from a supply of its own, so idd leaves it out. The
 * 100 Mohm is the bench source's output resistance.
 Vbias_supply  bias_supply  0       {vsup}
-Ibias         bias_supply  ibias   5u
+Ibias         bias_supply  ibias   {ibias_value}
 Rbias         bias_supply  ibias   100meg
 
 * ----------------------------------------------------------------------------
@@ -49,8 +49,8 @@ XMp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 W=1.0  L=0.15 ad=0.29 as=0.29 pd=2.
 .ends bench_driver
 
 Ven_in     en_in     0  PWL(0 0 {t_en} 0 {t_en + 1n} {vsup})
-Vtsel_in   tsel_in   0  PWL(0 {tsel_on * vsup} {t_tsel} {tsel_on * vsup} {t_tsel + 1n} {tsel_after * vsup})
-Vtstep_in  tstep_in  0  {tstep_on * vsup}
+Vtsel_in   tsel_in   0  PWL(0 {tsel_on * vsup}  {t_tsel}  {tsel_on * vsup}  {t_tsel + 1n}  {tsel_after * vsup})
+Vtstep_in  tstep_in  0  PWL(0 {tstep_on * vsup} {t_tstep} {tstep_on * vsup} {t_tstep + 1n} {tstep_after * vsup})
 Xen_drive     vdd_pin 0 en_in    en     bench_driver
 Xtsel_drive   vdd_pin 0 tsel_in  tsel   bench_driver
 Xtstep_drive  vdd_pin 0 tstep_in tstep  bench_driver

@@ -13,6 +13,7 @@ Vsupply supply 0 PWL(0 0 5u {vsup})
 Vhalf   half   0 {vsup / 2}
 
 .control
+set num_threads=1
 save v(osc_s) v(osc_r) v(half)
 tran 0.5n 10.5u 0 2n
 * a crossing of two vectors counts every edge, so the threshold is a number

@@ -175,8 +175,13 @@ review run (`make taps`) gives the swing difference in the README.
 The scaled 100 fF step reads the electrode against the on-chip step, so
 it carries the step's own corner. Two other step devices were tried, each
 sized to equal the MIM step at tt and switched as the MIM step is. The
-figures come from the core-level capacitance deck review/step_options.sp
-(`make step-options`), which reads the scaled step without loop dynamics.
+figures of the two attempts come from the core-level capacitance deck
+review/step_options.sp (`make step-options`), which reads the scaled step
+without loop dynamics. The gain-row column is an estimate from the
+channel's gain figures and each attempt's ratio to the MIM step. The deck
+reads the core's schematic, which lacks the edge capacitance that
+extraction adds to each MIM unit, so its own MIM case reads about 6% high
+and is not used here.
 
 .. list-table::
    :header-rows: 1
@@ -186,11 +191,11 @@ figures come from the core-level capacitance deck review/step_options.sp
      - ss_cold
      - ff_hot
      - Gain row, estimate
-   * - MIM (first attempt, kept)
-     - -0.99%
-     - -12.81%
-     - +13.33%
-     - -4.1, -5.5, -3.6%
+   * - MIM (first attempt, kept), channel on the extracted core
+     - see README
+     - see README
+     - see README
+     - see README
    * - nfet_01v8 gate, W 5.25 L 5 (second)
      - -0.98%
      - +0.30%

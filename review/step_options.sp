@@ -102,13 +102,13 @@ Xl4  vdd vbp vbpc vbn vbnc vhold  case_set level={high}
 
 * one MIM unit for the corner factor
 Vunit  unit  0  DC {low} AC 1
-XCunit unit  0  sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
+XCunit unit  0  sky130_fd_pr__cap_mim_m3_1 W=9.55 L=9.55
 
 .control
 ac lin 1 100k 100k
 
 * One unit read by this deck at tt (make step-options, build/step_options/tt).
-let mim_unit_tt_ff = 200.0
+let mim_unit_tt_ff = 188.18
 
 * Simpson's rule over the five levels, in fF
 let scale_ff = -1e15 / (2 * pi * 100e3) / 12

@@ -241,3 +241,295 @@ def test_missing_edge_after_the_window_fails():
         ratio.mean_period(edges, 3, end=7.5)
     with pytest.raises(ratio.WaveformError, match="stops"):
         ratio.mean_period(edges[:6], 3, end=6.5)
+
+
+# Windows and slack
+
+def test_window_needs_one_more_edge():
+    # 14 sensor edges: eleven periods after two discarded use them all
+    assert ratio.measure(case("ratio_1p3.txt"), periods=10)["ratio"] == pytest.approx(1.3, rel=1e-9)
+    with pytest.raises(ratio.WaveformError, match="osc_s: no rising edge after the window's last one at 5.408 us"):
+        ratio.measure(case("ratio_1p3.txt"), periods=11)
+
+
+def test_span_ends_at_its_mode_change():
+    test = ratio.Span(case("gain_modes.txt"), 0.0, 3.3e-6)
+    assert ratio.measure_span(test, 4)["ratio"] == pytest.approx(1.0, rel=1e-9)
+    # Eight periods still fit in the file, but not before the change
+    assert ratio.measure(case("gain_modes.txt"), periods=8)["ratio"] == pytest.approx(1.0, rel=1e-9)
+    with pytest.raises(ratio.WaveformError, match="no rising edge after .* before the end of the span at 3.300 us"):
+        ratio.measure_span(test, 8)
+
+
+@pytest.mark.parametrize("text, after, before", [
+    ("run.txt", 0.0, None),
+    ("run.txt@3.3e-6", 3.3e-6, None),
+    ("run.txt@0:3.3e-6", 0.0, 3.3e-6),
+    ("run.txt@:3.3e-6", 0.0, 3.3e-6),
+])
+def test_span_syntax(text, after, before):
+    span = ratio.parse_span(text, "cases")
+    assert span == ratio.Span(os.path.join("cases", "run.txt"), after, before)
+
+
+@pytest.mark.parametrize("text", ["run.txt@x", "run.txt@2e-6:1e-6", "@1e-6", "run.txt@1e-6:", "run.txt@-1e-6",
+                                  "run.txt@t_tstep", "run.txt@t_tsel:t_tsel"])
+def test_bad_span_fails(text):
+    with pytest.raises(ratio.WaveformError):
+        ratio.parse_span(text, changes={"t_tsel": 3.3e-6})
+
+
+def test_span_takes_change_times_by_name():
+    changes = {"t_tsel": 3.3e-6, "t_tstep": 6.5e-6}
+    assert ratio.parse_span("run.txt@t_tsel:t_tstep", changes=changes) == ratio.Span("./run.txt", 3.3e-6, 6.5e-6)
+    assert ratio.parse_span("run.txt@0:t_tsel", changes=changes) == ratio.Span("./run.txt", 0.0, 3.3e-6)
+
+
+def test_command_line_reads_change_times(tmp_path):
+    changes = tmp_path / "changes.txt"
+    changes.write_text("t_tstep = 3.3E-06\n")
+    result = run("--periods", "4", "--changes", str(changes), "gain", "gain_modes.txt@0:t_tstep", "gain_modes.txt@t_tstep")
+    assert result.returncode == 0, result.stderr
+    assert float(dict(line.split(" = ") for line in result.stdout.splitlines())["step_ratio"]) == pytest.approx(0.1, rel=1e-6)
+
+    # A name the deck did not write, and a missing file
+    result = run("--periods", "4", "--changes", str(changes), "gain", "gain_modes.txt@0:t_tsel", "gain_modes.txt@t_tsel")
+    assert result.returncode == 2
+    assert "'t_tsel' is neither a time" in result.stderr
+    result = run("--periods", "4", "--changes", str(tmp_path / "none.txt"), "gain", "gain_modes.txt@0:t_tstep",
+                 "gain_modes.txt@t_tstep")
+    assert result.returncode == 2
+    assert "cannot read" in result.stderr
+
+
+def test_span_outside_the_file_fails():
+    with pytest.raises(ratio.WaveformError, match="does not lie within the file"):
+        ratio.measure(case("gain_modes.txt"), periods=4, before=20e-6)
+
+
+# Function windows
+
+def test_second_window_reads_the_shift():
+    figures = ratio.figures_reading(case("window_shift.txt"), 2.6, 8, windows=2)
+    assert figures["reading_ff"] == pytest.approx(2600.0, rel=1e-9)
+    assert figures["reading_error_pct"] == pytest.approx(0.0, abs=1e-7)
+    assert figures["window_shift_ff"] == pytest.approx(1.0, rel=1e-6)
+    # Three windows of four periods, of which only the third reads the later ratio
+    shifted = ratio.figures_reading(case("window_shift.txt"), 2.6, 4, windows=3)
+    assert shifted["reading_ff"] == pytest.approx(2600.0, rel=1e-9)
+    assert shifted["window_shift_ff"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_window_shift_is_a_magnitude():
+    # The second window reads 1 fF below the first
+    figures = ratio.figures_reading(case("window_drop.txt"), 2.6, 8, windows=2)
+    assert figures["reading_ff"] == pytest.approx(2601.0, rel=1e-9)
+    assert figures["window_shift_ff"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_second_window_must_fit():
+    # 20 sensor edges after the start: periods 11 to 18 need a 19th after the window
+    with pytest.raises(ratio.WaveformError, match="osc_s"):
+        ratio.figures_reading(case("window_shift.txt"), 2.6, 10, windows=2)
+    with pytest.raises(ratio.WaveformError, match="window length"):
+        ratio.figures_reading(case("window_shift.txt"), 2.6, None, windows=2)
+
+
+def test_command_line_prints_window_shift():
+    result = run("--periods", "8", "reading", "window_shift.txt", "--expected-pf", "2.6", "--windows", "2")
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(lines["window_shift_ff"]) == pytest.approx(1.0, rel=1e-5)
+    assert abs(float(lines["reading_error_pct"])) < 1e-5
+
+
+# Supply shift
+
+@pytest.mark.parametrize("low, high", [("supply_low.txt", "supply_high.txt"), ("supply_high.txt", "supply_low.txt")])
+def test_supply_shift_prints_its_magnitude(low, high):
+    # supply_high reads 8 fF below supply_low, so one order is a negative shift
+    signed = (ratio.measure(case(high), 4)["ratio"] - ratio.measure(case(low), 4)["ratio"]) * 2000
+    assert abs(signed) == pytest.approx(8.0, rel=1e-6)
+    result = run("--periods", "4", "shift", "--pair", "shift_2p0_ff", low, high)
+    assert result.returncode == 0, result.stderr
+    name, value = result.stdout.strip().split(" = ")
+    assert name == "shift_2p0_ff"
+    assert float(value) == pytest.approx(8.0, rel=1e-5)
+
+
+# Gain and step in one run
+
+def test_gain_from_one_run_with_a_mode_change():
+    test = ratio.Span(case("gain_modes.txt"), 0.0, 3.3e-6)
+    with_step = ratio.Span(case("gain_modes.txt"), 3.3e-6)
+    gain = ratio.figures_gain(test, with_step, 4)
+    assert gain["step_ratio"] == pytest.approx(0.1, rel=1e-9)
+    assert abs(gain["step_error_pct"]) < 1e-6
+    # Spans swapped read the step with its sign reversed
+    assert ratio.figures_gain(with_step, test, 4)["step_error_pct"] == pytest.approx(-200.0, rel=1e-9)
+    # Read from 2.5 us, the window holds the change and its odd period
+    early = ratio.figures_gain(test, ratio.Span(case("gain_modes.txt"), 2.5e-6), 4)
+    assert abs(early["step_error_pct"]) > 10
+
+
+def test_command_line_reads_spans():
+    result = run("--periods", "4", "gain", "gain_modes.txt@0:3.3e-6", "gain_modes.txt@3.3e-6")
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(lines["step_ratio"]) == pytest.approx(0.1, rel=1e-6)
+
+
+@pytest.mark.parametrize("factor, scaled_mim, error", [(0.9, 90.0, -10.0), (1.1363, 113.63, 13.63), (1.5, 150.0, 50.0)])
+def test_step_with_mim_factor(tmp_path, factor, scaled_mim, error):
+    mim = tmp_path / "mim.txt"
+    mim.write_text(f"mim_factor = {factor}\n")
+    step = ratio.figures_step(case("ratio_1p0.txt"), case("ratio_1p05.txt"), case("ratio_1p0.txt"),
+                              case("ratio_1p1.txt"), 100.0, 4, ratio.read_mim_factor(str(mim)))
+    assert step["scaled_ff"] == pytest.approx(100.0, rel=1e-9)
+    assert step["scaled_mim_ff"] == pytest.approx(scaled_mim, rel=1e-9)
+    assert step["scaled_mim_error_pct"] == pytest.approx(error, rel=1e-6)
+
+
+def test_step_mim_figure_on_the_command_line(tmp_path):
+    mim = tmp_path / "mim.txt"
+    mim.write_text("mim_factor = 1.25\n")
+    result = run("--periods", "4", "step", "ratio_1p0.txt", "ratio_1p05.txt", "gain_modes.txt@0:3.3e-6",
+                 "gain_modes.txt@3.3e-6", "--mim-factor", str(mim))
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(lines["scaled_error_pct"]) == pytest.approx(0.0, abs=1e-4)
+    assert float(lines["scaled_mim_error_pct"]) == pytest.approx(25.0, rel=1e-5)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "found none"),
+    ("mim_factor = 1.1\nmim_factor = 1.2\n", "given twice"),
+    ("mim_factor = \n", "not a number"),
+    ("mim_factor = nan\n", "not finite"),
+    ("mim factor = 1.1\n", "expected 'name = number'"),
+    ("unit_ff = 200\n", "found unit_ff"),
+    ("mim_factor = 1e15\n", "outside"),
+    ("mim_factor = -1\n", "outside"),
+])
+def test_bad_mim_factor_fails(tmp_path, text, words):
+    mim = tmp_path / "mim.txt"
+    mim.write_text(text)
+    with pytest.raises(ratio.WaveformError, match=words):
+        ratio.read_mim_factor(str(mim))
+    result = run("--periods", "4", "step", "ratio_1p0.txt", "ratio_1p05.txt", "ratio_1p0.txt", "ratio_1p1.txt",
+                 "--mim-factor", str(mim))
+    assert result.returncode == 2
+    assert "scaled" not in result.stdout
+
+
+def test_missing_mim_factor_fails(tmp_path):
+    with pytest.raises(ratio.WaveformError, match="cannot read"):
+        ratio.read_mim_factor(str(tmp_path / "mim.txt"))
+
+
+# Coherent ripple
+
+SENSOR_CASE = ("sensor", case("ripple_sensor_clean.txt"),
+               [case("ripple_sensor_000.txt"), case("ripple_sensor_120.txt"), case("ripple_sensor_240.txt")])
+REFERENCE_CASE = ("reference", case("ripple_reference_clean.txt"),
+                  [case("ripple_reference_000.txt"), case("ripple_reference_120.txt"), case("ripple_reference_240.txt")])
+
+
+def test_ripple_worst_shift_over_phases_and_cases():
+    figures = ratio.figures_ripple([SENSOR_CASE, REFERENCE_CASE], 4)
+    assert figures["sensor_cycles"] == pytest.approx(8.0, rel=1e-9)
+    assert figures["reference_cycles"] == pytest.approx(8.0, rel=1e-9)
+    assert figures["sensor_shift_ff"] == pytest.approx(4.0, rel=1e-6)
+    # 6 fF below the clean reading, printed as a magnitude
+    assert figures["reference_shift_ff"] == pytest.approx(6.0, rel=1e-6)
+    assert figures["shift_ff"] == pytest.approx(6.0, rel=1e-6)
+
+
+def test_ripple_worst_in_either_order():
+    reversed_cases = ratio.figures_ripple([REFERENCE_CASE, SENSOR_CASE], 4)
+    assert reversed_cases["shift_ff"] == pytest.approx(6.0, rel=1e-6)
+    oscillator, clean, rippled = SENSOR_CASE
+    reversed_phases = ratio.figures_ripple([(oscillator, clean, rippled[::-1])], 4)
+    assert reversed_phases["shift_ff"] == pytest.approx(4.0, rel=1e-6)
+    alone = ratio.figures_ripple([(oscillator, clean, rippled[1:2])], 4)
+    assert alone["shift_ff"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_ripple_case_must_be_coherent():
+    # 8.008 cycles a period is 0.1% from a whole number
+    with pytest.raises(ratio.WaveformError, match="8.00800 ripple cycles"):
+        ratio.figures_ripple([("sensor", case("ripple_incoherent.txt"), SENSOR_CASE[2])], 4)
+    # The sensor clean run is coherent for the sensor only
+    with pytest.raises(ratio.WaveformError, match="not coherent"):
+        ratio.figures_ripple([("reference", case("ripple_sensor_000.txt"), SENSOR_CASE[2])], 4)
+
+
+def test_ripple_runs_must_share_the_bias():
+    with pytest.raises(ratio.WaveformError, match="do not share one bias"):
+        ratio.figures_ripple([("sensor", SENSOR_CASE[1], [case("ripple_other_bias.txt")])], 4)
+
+
+def test_ripple_command_line():
+    result = run("--periods", "4", "ripple",
+                 "--case", "sensor", "ripple_sensor_clean.txt", "ripple_sensor_000.txt", "ripple_sensor_120.txt",
+                 "--case", "reference", "ripple_reference_clean.txt", "ripple_reference_240.txt")
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(lines["shift_ff"]) == pytest.approx(4.0, rel=1e-5)
+    assert float(lines["reference_shift_ff"]) == pytest.approx(0.0, abs=1e-5)
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (["--case", "sensor", "ripple_sensor_clean.txt"], "needs an oscillator"),
+    (["--case", "sideways", "ripple_sensor_clean.txt", "ripple_sensor_000.txt"], "'sensor' or 'reference'"),
+    (["--case", "sensor", "ripple_sensor_clean.txt", "missing.txt"], "cannot read"),
+    (["--case", "sensor", "truncated.txt", "ripple_sensor_000.txt"], "expected 3 columns"),
+])
+def test_ripple_bad_input_fails(arguments, words):
+    result = run("--periods", "4", "ripple", *arguments)
+    assert result.returncode == 2
+    assert words in result.stderr
+    assert "shift_ff" not in result.stdout
+
+
+# Pulling
+
+PHASES = [case(name) for name in ("pulling_000.txt", "pulling_090.txt", "pulling_180.txt", "pulling_270.txt")]
+
+
+def test_pulling_phase_spread_steps_and_drift():
+    steps = [[case("pulling_minus.txt"), PHASES[0], case("pulling_plus.txt")],
+             [case("pulling_minus.txt"), PHASES[2], case("pulling_plus.txt")]]
+    figures = ratio.figures_pulling(PHASES, steps, 1.0, 8, 4)
+    assert figures["phase_1_ff"] == pytest.approx(2000.2, rel=1e-9)
+    assert figures["phase_spread_ff"] == pytest.approx(0.3, rel=1e-5)
+    assert figures["min_step_ff"] == pytest.approx(1.0, rel=1e-5)
+    assert figures["worst_step_error_ff"] < 1e-5
+    assert figures["drift_ff"] < 1e-6
+    assert ratio.figures_pulling(PHASES[::-1], steps, 1.0, 8, 4)["phase_spread_ff"] == pytest.approx(0.3, rel=1e-5)
+
+
+def test_pulling_drift_between_first_and_last_window():
+    # Periods 3 to 6 read 2000 fF and periods 7 to 10 read 2001 fF
+    figures = ratio.figures_pulling([PHASES[0], case("pulling_drift.txt")], [], 1.0, 8, 4)
+    assert figures["drift_ff"] == pytest.approx(1.0, rel=1e-5)
+    assert figures["phase_spread_ff"] == pytest.approx(0.5, rel=1e-5)
+    assert "min_step_ff" not in figures
+
+
+def test_pulling_command_line_and_bad_input():
+    result = run("--periods", "8", "pulling", "--phase", "pulling_000.txt", "pulling_180.txt",
+                 "--steps", "pulling_minus.txt", "pulling_000.txt", "pulling_plus.txt", "--step-ff", "1", "--window", "4")
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(lines["phase_spread_ff"]) == pytest.approx(0.0, abs=1e-6)
+    assert float(lines["max_step_ff"]) == pytest.approx(1.0, rel=1e-5)
+
+    for arguments, words in [(["--phase", "pulling_000.txt"], "two phases"),
+                             (["--phase", "pulling_000.txt", "truncated.txt"], "expected 3 columns"),
+                             (["--phase", "pulling_000.txt", "pulling_180.txt", "--window", "5"], "two windows")]:
+        if "--window" not in arguments:
+            arguments = arguments + ["--window", "4"]
+        result = run("--periods", "8", "pulling", *arguments, "--step-ff", "1")
+        assert result.returncode == 2
+        assert words in result.stderr

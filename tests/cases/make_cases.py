@@ -121,6 +121,79 @@ write("start_up.txt", pulses(started(1.6 * REFERENCE, 14)), pulses(started(REFER
 LONG = 1.6 * REFERENCE
 before = [50e-9 + index * REFERENCE for index in range(10)]
 after = [before[-1] + 1.3 * REFERENCE]
-after += [after[0] + 0.7 * LONG + index * LONG for index in range(10)]
-write("mode_change.txt", pulses(before + after), pulses([50e-9 + index * REFERENCE for index in range(27)]),
+after += [after[0] + 0.7 * LONG + index * LONG for index in range(11)]
+write("mode_change.txt", pulses(before + after), pulses([50e-9 + index * REFERENCE for index in range(30)]),
       "sensor from the reference period to 1.6 times it at 3 us, one odd period after the change")
+
+# ----------------------------------------------------------------------------
+# Readings that move by known amounts
+# ----------------------------------------------------------------------------
+
+
+def edges(periods, start=50e-9):
+    """Rising edges with the given periods, one after another."""
+    rises = [start]
+    for period in periods:
+        rises.append(rises[-1] + period)
+    return rises
+
+
+def pair(ratio, count=14, reference=REFERENCE):
+    """Pulse trains of both oscillators at a fixed ratio."""
+    return pulses(edges([ratio * reference] * count)), pulses(edges([reference] * (count + 4)))
+
+
+# supply ends 8 fF apart at 2.0 pF, the high end reading lower
+write("supply_low.txt", *pair(1.004), "reading 2008 fF (ratio 1.004)")
+write("supply_high.txt", *pair(1.0), "reading 2000 fF (ratio 1.0)")
+
+# function windows: periods 11 to 18 read 1 fF above periods 3 to 10
+write("window_shift.txt", pulses(edges([1.3 * REFERENCE] * 10 + [1.3005 * REFERENCE] * 12)),
+      pulses(edges([REFERENCE] * 30)), "ratio 1.3 over the first ten periods, 1.3005 after (2601 fF)")
+write("window_drop.txt", pulses(edges([1.3005 * REFERENCE] * 10 + [1.3 * REFERENCE] * 12)),
+      pulses(edges([REFERENCE] * 30)), "ratio 1.3005 over the first ten periods (2601 fF), 1.3 after")
+
+# one run in test mode, with the step added at 3.3 us
+CHANGE = 3.3e-6
+test_rises = edges([REFERENCE] * 11)
+step_rises = test_rises + edges([1.3 * REFERENCE] + [1.1 * REFERENCE] * 10, test_rises[-1])[1:]
+write("gain_modes.txt", pulses(step_rises), pulses(edges([REFERENCE] * 26)),
+      "ratio 1.0 until 3.3 us, then one odd period and ratio 1.1")
+
+# ----------------------------------------------------------------------------
+# Coherent ripple
+# ----------------------------------------------------------------------------
+# The trimmed oscillator runs eight 23 MHz cycles a period. Each rippled run
+# moves the reading of 2000 fF by a known amount.
+COHERENT = 8 / 23e6
+
+
+def ripple_case(name, trimmed, ratio, note):
+    if trimmed == "sensor":
+        write(name, pulses(edges([COHERENT] * 12)), pulses(edges([COHERENT / ratio] * 14)), note)
+    else:
+        write(name, pulses(edges([ratio * COHERENT] * 12)), pulses(edges([COHERENT] * 14)), note)
+
+
+ripple_case("ripple_sensor_clean.txt", "sensor", 1.0, "sensor at 8 ripple cycles, 2000 fF")
+ripple_case("ripple_sensor_000.txt", "sensor", 1.002, "sensor at 8 ripple cycles, 2004 fF")
+ripple_case("ripple_sensor_120.txt", "sensor", 0.9995, "sensor at 8 ripple cycles, 1999 fF")
+ripple_case("ripple_sensor_240.txt", "sensor", 1.001, "sensor at 8 ripple cycles, 2002 fF")
+ripple_case("ripple_reference_clean.txt", "reference", 1.0, "reference at 8 ripple cycles, 2000 fF")
+ripple_case("ripple_reference_000.txt", "reference", 1.0005, "reference at 8 ripple cycles, 2001 fF")
+ripple_case("ripple_reference_120.txt", "reference", 0.997, "reference at 8 ripple cycles, 1994 fF")
+ripple_case("ripple_reference_240.txt", "reference", 1.0, "reference at 8 ripple cycles, 2000 fF")
+write("ripple_incoherent.txt", pulses(edges([1.001 * COHERENT] * 12)), pulses(edges([1.001 * COHERENT] * 14)),
+      "both at 8.008 ripple cycles, 2000 fF")
+write("ripple_other_bias.txt", pulses(edges([1.02 * COHERENT] * 12)), pulses(edges([1.02 * COHERENT] * 14)),
+      "both 2% slower than the sensor's clean run, 2000 fF")
+
+# ----------------------------------------------------------------------------
+# Pulling
+# ----------------------------------------------------------------------------
+# Readings at 2.0 pF from four phases, within 0.3 fF, and 1 fF steps.
+for name, ratio in [("pulling_000.txt", 1.0), ("pulling_090.txt", 1.0001), ("pulling_180.txt", 1.0),
+                    ("pulling_270.txt", 0.99995), ("pulling_minus.txt", 0.9995), ("pulling_plus.txt", 1.0005)]:
+    write(name, *pair(ratio), f"reading {2000 * ratio:.1f} fF")
+write("pulling_drift.txt", pulses(edges([REFERENCE] * 6 + [1.0005 * REFERENCE] * 8)), pulses(edges([REFERENCE] * 18)),
+      "reading 2000 fF over periods 3 to 6, 2001 fF from period 7")
