@@ -8,7 +8,7 @@ CONFIG  := signoff/tinycapratio.toml
 CORNER  ?= tt
 JOBS    ?= 1
 
-.PHONY: all sim test pytest cases layout signoff bench review coupling pulling mode-change crossings clean
+.PHONY: all sim test pytest cases layout signoff bench review coupling pulling mode-change taps crossings clean
 
 all: test
 
@@ -17,11 +17,11 @@ all: test
 # ----------------------------------------------------------------------------
 # The channel reads a 2.6 pF electrode at tt and prints both periods, the
 # ratio and the reading in fF.
-sim:
+sim: layout
 	$(SIGNOFF) sim $(CONFIG) function --corner $(CORNER)
 
 # One bench at one corner, e.g. make bench BENCH=gain CORNER=ss_cold
-bench:
+bench: layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
@@ -52,23 +52,26 @@ layout:
 # ----------------------------------------------------------------------------
 # Design review runs
 # ----------------------------------------------------------------------------
-review: coupling pulling mode-change
+review: coupling pulling mode-change taps
 
-coupling:
+coupling: layout
 	$(SIGNOFF) sim review/review.toml coupling --corner $(CORNER)
 
-pulling:
+pulling: layout
 	$(SIGNOFF) sim review/review.toml pulling --corner $(CORNER)
 
-mode-change:
+mode-change: layout
 	$(SIGNOFF) sim review/review.toml mode_change --corner $(CORNER)
+
+taps: layout
+	$(SIGNOFF) sim review/review.toml taps --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
 # Crossing corners
 # ----------------------------------------------------------------------------
 # Every bench of review/crossings.toml at tt and at each crossing corner,
 # collected in build/crossings/table.md. JOBS=2 runs two at once.
-crossings:
+crossings: layout
 	SIGNOFF=$(SIGNOFF) $(PYTHON) review/crossings.py --jobs $(JOBS)
 
 # Test step designs, capacitor survey and MIM corner factor at each corner,
