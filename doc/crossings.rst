@@ -53,7 +53,8 @@ is added with one [[bench]] entry in review/crossings.toml.
 2 Benches
 ---------
 
-Three benches are run at the crossings, all on schematic netlists.
+Six block benches are run at the crossings, on the core's extracted
+netlist and the other blocks' schematics.
 
 bench/bias.sp feeds tcr_bias from the bench's 5 uA through 100 Mohm from a
 supply of its own. tcr_core and both comparators load the bias lines as in
@@ -72,13 +73,22 @@ It probes the ladder's ports only.
 bench/headroom.sp is the core's shortest bench and feeds the locked
 headroom row.
 
+bench/comp.sp ramps one comparator's input through each tap at the slopes
+of a 3.2 pF and a 2.0 pF node, at both supply ends, and fits each delay as
+t_d + V0 / slope. It also times the reference switching after a select
+step. bench/latch.sp toggles the latch from a driven cmp with the real
+steering switches as its load, and reads its delays, its blanking window,
+any kick that gets through and the idle state with en low. bench/decap.sp
+feeds tcr_decap through the bench's bond wire and reads the transfer peak
+and the droop for one latch edge.
+
 3 Results
 ---------
 
-The table below gives the figures of `make crossings` (schematic). The
-sensor and reference taps read alike at every corner (tap_match_uv = 0),
-so only the sensor taps are listed. Run time is the span of the run
-folder, one ngspice thread, with two runs side by side.
+Each block's shortest bench ran on the core's extracted netlist and the
+other blocks' schematics at tt and at each crossing. The table below gives
+the main figures, all from `make crossings` (build/crossings/table.md
+holds every figure and the run times).
 
 .. list-table::
    :header-rows: 1
@@ -89,207 +99,124 @@ folder, one ngspice thread, with two runs side by side.
      - ff_hot_low_supply
      - ss_cold_rc_low
      - ff_hot_rc_high
-     - Made by
-   * - bias.in_ua
-     - 5.009
-     - 5.007
-     - 5.007
-     - 5.007
-     - 5.011
-     - make crossings
-   * - bias.source_ua_vl
-     - 4.945
-     - 4.933
-     - 4.987
-     - 4.933
-     - 5.027
-     - make crossings
-   * - bias.source_ua_vh
-     - 4.929
-     - 4.913
-     - 4.943
-     - 4.913
-     - 4.989
-     - make crossings
-   * - bias.sink_ua_vl
-     - 5.116
-     - 5.088
-     - 5.151
-     - 5.088
-     - 5.159
-     - make crossings
-   * - bias.sink_ua_vh
-     - 5.117
-     - 5.090
-     - 5.154
-     - 5.090
-     - 5.162
-     - make crossings
-   * - bias.cmp_ua
-     - 4.948
-     - 4.938
-     - 4.934
-     - 4.938
-     - 4.954
-     - make crossings
-   * - bias.tail_ua
-     - 9.781
-     - 9.543
-     - 9.722
-     - 9.543
-     - 9.989
-     - make crossings
-   * - bias.idd_ua
-     - 8.342
-     - 8.264
-     - 8.376
-     - 8.264
-     - 8.412
-     - make crossings
-   * - bias.source_margin_mv
-     - 84.99
-     - 67.33
-     - 81.69
-     - 67.33
-     - 105.5
-     - make crossings
-   * - bias.source_cascode_margin_mv
-     - 78.80
-     - 60.95
-     - -60.96
-     - 60.95
-     - 65.09
-     - make crossings
-   * - bias.sink_margin_mv
-     - 89.28
-     - 103.9
-     - 64.80
-     - 103.9
-     - 70.99
-     - make crossings
-   * - bias.sink_cascode_margin_mv
-     - 265.3
-     - 139.3
-     - 150.9
-     - 139.3
-     - 326.2
-     - make crossings
-   * - bias.cmp_cascode_margin_mv
-     - 626.2
-     - 473.9
-     - 404.1
-     - 473.9
-     - 761.3
-     - make crossings
-   * - ladder.vh_frac
-     - 0.68
-     - 0.68
-     - 0.68
-     - 0.68
-     - 0.68
-     - make crossings
-   * - ladder.vl_frac
-     - 0.46
-     - 0.46
-     - 0.46
-     - 0.46
-     - 0.46
-     - make crossings
-   * - ladder.hold_frac
-     - 0.46
-     - 0.46
-     - 0.46
-     - 0.46
-     - 0.46
-     - make crossings
-   * - ladder.ph_s_offset_mv
-     - -0.0081
-     - -0.0078
-     - -0.0065
-     - -0.0086
-     - -0.0076
-     - make crossings
-   * - ladder.pl_s_offset_mv
-     - 0.0168
-     - 0.0107
-     - 0.0225
-     - 0.0031
-     - 0.0314
-     - make crossings
-   * - ladder.idd_ua
-     - 18.70
-     - 17.30
-     - 16.21
-     - 20.25
-     - 17.42
-     - make crossings
-   * - ladder.ripple_vh_s_db
-     - 43.33
-     - 43.01
-     - 43.76
-     - 40.58
-     - 45.87
-     - make crossings
-   * - ladder.ripple_vl_s_db
-     - 50.01
-     - 49.74
-     - 50.38
-     - 47.32
-     - 52.49
-     - make crossings
-   * - ladder.ripple_worst_uv_pp
-     - 136.3
-     - 141.5
-     - 129.8
-     - 187.1
-     - 101.8
-     - make crossings
-   * - ladder.tau_vh_s_us
-     - 0.711
-     - 0.686
-     - 0.746
-     - 0.518
-     - 0.951
-     - make crossings
-   * - ladder.tau_vl_s_us
-     - 0.918
-     - 0.887
-     - 0.960
-     - 0.671
-     - 1.223
-     - make crossings
-   * - headroom.margin_mv
-     - 78.57
-     - 57.31
-     - -61.18
-     - 57.31
-     - 64.85
-     - make crossings
-   * - bias run time (s)
-     - 2.8
-     - 3.2
-     - 3.3
-     - 3.3
-     - 2.8
-     - make crossings
-   * - ladder run time (s)
-     - 0.61
-     - 0.61
-     - 0.62
-     - 0.43
-     - 0.61
-     - make crossings
-   * - headroom run time (s)
-     - 1.4
-     - 1.6
-     - 1.6
-     - 1.4
+   * - Source current over input, at V_H
+     - 0.984
+     - 0.981
+     - 0.987
+     - 0.981
+     - 0.996
+   * - Sink current over input, at V_L
+     - 1.02
+     - 1.02
+     - 1.03
+     - 1.02
+     - 1.03
+   * - Comparator tail (uA)
+     - 9.81
+     - 9.58
+     - 9.76
+     - 9.58
+     - 10
+   * - Worst tap ripple, 20 mV pp at 23 MHz (uV pp)
+     - 147
+     - 153
+     - 142
+     - 179
+     - 124
+   * - Filter time constant, V_H (us)
+     - 0.72
+     - 0.693
+     - 0.743
+     - 0.592
+     - 0.857
+   * - Filter time constant, V_L (us)
+     - 1.06
+     - 1.02
+     - 1.09
+     - 0.87
+     - 1.26
+   * - Source cascode margin (mV)
+     - 78.6
+     - 60.7
+     - -61.2
+     - 60.7
+     - 64.8
+   * - Comparator tail margin (mV)
+     - 166
+     - 61.9
+     - 130
+     - 61.9
+     - 275
+   * - Least margin (mV)
+     - 78.6
+     - 60.7
+     - -61.2
+     - 60.7
+     - 64.8
+   * - Comparator t_d at V_H, 1.62 V (ns)
+     - 1.22
      - 1.5
-     - make crossings
+     - 0.978
+     - 1.5
+     - 0.978
+   * - Comparator t_d at V_H, 1.98 V (ns)
+     - 0.989
+     - 1.19
+     - 0.807
+     - 1.19
+     - 0.807
+   * - Comparator C_d shift, 1.62 to 1.98 V (fF)
+     - -11.8
+     - -14.7
+     - -8.73
+     - -14.7
+     - -8.73
+   * - Reference switching, longest (ns)
+     - 32.5
+     - 35.8
+     - 29.7
+     - 35.8
+     - 29.7
+   * - Latch set delay (ns)
+     - 0.294
+     - 0.433
+     - 0.305
+     - 0.433
+     - 0.231
+   * - Latch reset delay (ns)
+     - 0.295
+     - 0.428
+     - 0.313
+     - 0.428
+     - 0.232
+   * - Latch blanking, shortest (ns)
+     - 41.4
+     - 53.9
+     - 48.8
+     - 53.9
+     - 36
+   * - Kicks through the blanking
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Supply transfer peak with the bond wire
+     - 1.17
+     - 1.17
+     - 1.17
+     - 1.22
+     - 1.14
+   * - Droop for a 1.5 mA latch edge (mV)
+     - 16.6
+     - 16.5
+     - 16.7
+     - 14.8
+     - 18.3
 
-ripple_worst_uv_pp is the largest ripple on a filtered tap for 20 mV peak to
-peak on vdd at 23 MHz. The precharge offsets are ph_s against vh_s and
-pl_s against vl_s.
+The tap ripple is the largest on a filtered tap for 20 mV peak to peak on
+vdd at 23 MHz. The comparator's t_d is the time-like part of its delay,
+fitted from ramps at the slopes of a 3.2 pF and a 2.0 pF node.
 
 4 Findings
 ----------
@@ -306,7 +233,10 @@ listed here and is not mended yet.
 
 Every other figure stays within its budget at every crossing. The taps
 hold their fractions, and the precharge levels sit within 0.04 mV of their
-taps. The shortest tap filter time constant, 0.52 us at ss_cold_rc_low,
-meets the 0.35 us budget, and the worst tap ripple there is 187 uV peak to
-peak against 0.3 mV. The bias draws at most 8.4 uA against 10 uA. The
-comparator, latch and channel benches were not run at the crossings.
+taps. The shortest tap filter time constant, 0.59 us at ss_cold_rc_low,
+meets the 0.35 us budget, and the worst tap ripple there is 179 uV peak to
+peak against 0.3 mV. The comparator's reference switching ends within
+36 ns at every crossing, inside the latch's shortest blanking window at
+the same corner, and no kick gets through the blanking. The decoupling
+keeps the supply transfer peak under 1.25 at every crossing. The channel
+decks were not run at the crossings.
