@@ -11,8 +11,10 @@ in the ratio to first order. The reading is C_s = (T_s / T_r) x 2.0 pF.
 
 ## 1 Block diagram
 
-The channel below is one SPICE netlist (circuits/tcr_channel.sp) of five
-hand-written leaf blocks.
+The channel below is one SPICE netlist (circuits/tcr_channel.sp) of six
+hand-written leaf blocks, decoupling (tcr_decap) included. The matched core
+(tcr_core) is drawn by layout/tcr_core.py, and every bench simulates its
+extracted netlist.
 
 ```
                  vbp vbpc vbn vbnc                          elec (electrode pad)
@@ -65,30 +67,33 @@ depends on the period. Both are findings of doc/design_review.rst.
 
 ## 3 Use
 
-The project needs ngspice, the SKY130 kit under $PDK_ROOT, Python 3 with
-pytest, and the sign-off command `signoff`, which is installed on the design
-machines and is the project's sign-off. Only a last line of SIGNOFF PASS
-from `signoff run` is signed off. SIGNOFF OPEN means that everything that
-failed is on the pending list (signoff/pending), and SIGNOFF FAIL means
-that something failed that is not.
+The project needs ngspice, KLayout's Python module, Magic and Netgen, the
+SKY130 kit under $PDK_ROOT, Python 3 with pytest, and the sign-off command
+`signoff`, which is installed on the design machines and is the project's
+sign-off. Only a last line of SIGNOFF PASS from `signoff run` is signed
+off. SIGNOFF OPEN means that everything that failed is on the pending list
+(signoff/pending), and SIGNOFF FAIL means that something failed that is
+not.
 
 The make targets are listed in the table below.
 
 | Target | What it does |
 |---|---|
+| make layout | draws tcr_core into build/gds/tcr_core.gds and doc/tcr_core_layout.png |
 | make sim | channel reading a 2.6 pF electrode at tt; prints both periods, the ratio and the reading in fF |
 | make bench BENCH=gain CORNER=ss_cold | one bench at one corner |
 | make test | regenerates the test cases, runs pytest, then `signoff run` on each configuration in signoff/ |
-| make review | the design review runs (coupling, pulling, mode change) at tt |
+| make review | the design review runs (coupling, pulling, mode change, taps) at tt |
 | make crossings | the block benches of review/crossings.toml at tt and at each crossing corner, collected in build/crossings/table.md |
+| make step-options | the test step designs, the capacitor survey and the MIM corner factor at tt, ss_cold and ff_hot |
 
-CI runs `.ci/run`, which installs pytest and calls `make test`. A whole
-sign-off run took 62 min on 8 cores, most of it in the ripple deck's
-128-period transients, against a 30 min aim for CI.
+CI runs `.ci/run`, which installs pytest and calls `make test`.
+doc/cost.rst gives the CPU time of every deck.
 
 ## 4 Documents
 
 doc/design_review.rst holds the design review table and the results of the
 review runs, doc/failures.rst the design failures met on the way, each
-with its cause and fix, and doc/crossings.rst the block benches at the
-crossing corners.
+with its cause and fix, doc/crossings.rst the block benches at the
+crossing corners, and doc/cost.rst the CPU time of each deck.
+doc/tcr_core_layout.png shows the drawn core.
