@@ -8,20 +8,21 @@ tinycapratio ripple: 2.0 pF reading under coherent 23 MHz supply ripple
 * whole number of cycles, reads the channel without ripple and with it at
 * ripple phases of 0, 120 and 240 degrees, then does the same with the
 * reference's period.
-* Every run discards two periods and reads four.
+* Every run discards two periods and reads two.
 *
-* The trim takes T as linear in 1/I. The first step scales the bias by the
-* period error, later steps are secants through the run at 5 uA, and the
+* The trim takes T as linear in 1/I. A step scales the bias by the period
+* error, or, once a run lies 0.5% or more from 5 uA, follows the secant
+* through the run at 5 uA, because closer points give a noisy slope. The
 * trim stops within 0.01% (the extraction checks 0.02%), or fails after
 * four runs. The reference case starts from the sensor case's last clean
-* run, so it usually needs one run. Each run ends 6.3 periods after en, sized from the last run's
-* periods with 2% to spare, and the first from the worst period at
-* 2.0 pF (386 ns).
+* run, so it usually needs one run. Each run ends 6.3 periods after en,
+* sized from the last run's periods with 2% to spare, and the first from
+* the worst period at 2.0 pF (386 ns).
 *
 * The ripple source drives the supply side of the bond wire. At 23 MHz
 * the decoupling makes the bond wire's divider close to one, and the pin
 * sees 20 mV pp (printed as pin_ripple_mv, the 23 MHz component of
-* v(vdd_pin) over 46 ripple cycles).
+* v(vdd_pin) over 23 ripple cycles).
 
 .include fixture.sp
 .param t_en=1n
@@ -92,13 +93,13 @@ foreach case 1 2
       reset
       tran 0.5n $&stop_time 0 1n
       meas tran sensor_from    when v(osc_s)=$&level rise=3  > /dev/null
-      meas tran sensor_to      when v(osc_s)=$&level rise=7  > /dev/null
+      meas tran sensor_to      when v(osc_s)=$&level rise=5  > /dev/null
       meas tran reference_from when v(osc_r)=$&level rise=3  > /dev/null
-      meas tran reference_to   when v(osc_r)=$&level rise=7  > /dev/null
+      meas tran reference_to   when v(osc_r)=$&level rise=5  > /dev/null
       wrdata {$oscillator}_clean.txt v(osc_s) v(osc_r)
       let const.x_last  = 1 / bias
-      let const.ts_last = (sensor_to - sensor_from) / 4
-      let const.tr_last = (reference_to - reference_from) / 4
+      let const.ts_last = (sensor_to - sensor_from) / 2
+      let const.tr_last = (reference_to - reference_from) / 2
       if points = 0
         let const.x_anchor  = x_last
         let const.ts_anchor = ts_last
@@ -123,7 +124,7 @@ foreach case 1 2
     else
       * next bias
       let const.x_next = x_last * target / period_last
-      if abs(x_last - x_anchor) > 1e-6 * x_last
+      if abs(x_last - x_anchor) > 5e-3 * x_last
         let const.x_next = x_last + (target - period_last) * (x_last - x_anchor) / (period_last - period_anchor)
       end
       let const.longer = ts_last
@@ -153,9 +154,9 @@ foreach case 1 2
       if pin_done = 0
         let sine   = v(vdd_pin) * sin(2 * pi * ripple_hz * time)
         let cosine = v(vdd_pin) * cos(2 * pi * ripple_hz * time)
-        meas tran sine_integral   integ sine   from=0.3u to=2.3u  > /dev/null
-        meas tran cosine_integral integ cosine from=0.3u to=2.3u  > /dev/null
-        let pin_ripple_mv = 4 * sqrt(sine_integral^2 + cosine_integral^2) / 2u * 1e3
+        meas tran sine_integral   integ sine   from=0.5u to=1.5u  > /dev/null
+        meas tran cosine_integral integ cosine from=0.5u to=1.5u  > /dev/null
+        let pin_ripple_mv = 4 * sqrt(sine_integral^2 + cosine_integral^2) / 1u * 1e3
         echo "pin_ripple_mv = $&pin_ripple_mv"
         let const.pin_done = 1
       end

@@ -2,9 +2,9 @@ tinycapratio step: 100 fF electrode step scaled by the test step
 * ----------------------------------------------------------------------------
 * step.sp  electrode, test mode and step in one run, then 2.1 pF
 * ----------------------------------------------------------------------------
-* The first run reads the 2.0 pF electrode, enters test mode at 2.44 us
-* and adds the step at 5.01 us. The second reads a 2.1 pF electrode. Each
-* state is read over two periods after two discarded, and the extraction
+* The first run reads the 2.0 pF electrode, enters test mode at 3.21 us
+* and adds the step at 6.54 us. The second reads a 2.1 pF electrode. Each
+* state is read over four periods after two discarded, and the extraction
 * needs one more rising edge of each oscillator before the state ends.
 * Worst periods, with 3% of bias error and C_p + C_d of 150 fF on the
 * electrode and 300 fF on a MIM path (the extracted reference path acts
@@ -16,14 +16,14 @@ tinycapratio step: 100 fF electrode step scaled by the test step
 *   test MIM and step  2.80 pF at ss_cold, 1.62 V  411 ns
 *   electrode 2.1 pF   2.25 pF at ff_hot, 1.98 V   404 ns
 *
-* The first state ends 6.3 worst periods after en, and each later state
-* lasts 6.8 worst periods, because the period that holds a change can be
+* The first state ends 8.3 worst periods after en, and each later state
+* lasts 8.8 worst periods, because the period that holds a change can be
 * up to half a period longer.
 
 .include fixture.sp
 .param t_en=1n
-.param t_tsel=2.44u  tsel_after=1
-.param t_tstep=5.01u tstep_after=1
+.param t_tsel=3.21u  tsel_after=1
+.param t_tstep=6.54u tstep_after=1
 .csparam change_tsel={t_tsel}
 .csparam change_tstep={t_tstep}
 Vsupply supply 0 DC {vsup}
@@ -52,7 +52,7 @@ echo "mim_factor = $&mim_factor" > mim.txt
 save v(osc_s) v(osc_r)
 
 * electrode 2.0 pF, test mode, step
-tran 0.5n 7.81u 0 1n
+tran 0.5n 10.16u 0 1n
 wrdata modes.txt v(osc_s) v(osc_r)
 echo "t_tsel = $&change_tsel" > changes.txt
 echo "t_tstep = $&change_tstep" >> changes.txt
@@ -62,7 +62,7 @@ alterparam celec=2.1p
 alterparam tsel_after=0
 alterparam tstep_after=0
 reset
-tran 0.5n 2.55u 0 1n
+tran 0.5n 3.36u 0 1n
 wrdata raised.txt v(osc_s) v(osc_r)
 .endc
 .end

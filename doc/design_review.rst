@@ -202,9 +202,9 @@ corners named, which are not kept in the repository.
 3 Review runs
 -------------
 
-The three runs below are make targets outside CI (`make coupling`,
-`make pulling`, `make mode-change`, or all three with `make review`). Their
-results at tt are recorded here.
+The runs below are make targets outside CI (`make coupling`, `make pulling`,
+`make mode-change`, `make taps`, or all four with `make review`), on the
+extracted core. Their results at tt are recorded here.
 
 The coupling run (review/coupling.sp) drives the sensor comparator as in
 the loop, with a triangle between the taps at 3.16 MHz on its input and sel
@@ -219,23 +219,29 @@ figures below come from `make coupling` at tt.
      - Result
      - Budget
    * - Kick on the other comparator's vh_r, peak to peak
-     - 38.8 uV
+     - 21.1 uV
      - 15 uV
    * - Kick on the other comparator's vl_r, peak to peak
-     - 39.2 uV
+     - 22.9 uV
      - 15 uV
    * - Mean shift of the other comparator's vl_r
-     - -53 uV
+     - -28.9 uV
      - none set
    * - Own vh_s and vl_s filter, mean shift
-     - +232 uV and -309 uV
+     - +28 uV and -68 uV
      - 100 uV sag
 
-Both budgets are missed and stay open under findings 4 and 11. In the whole
-channel at tt the reference comparator's vl_r settles 2.15 mV below its
-quiet value over about 3 us after en rises, which lengthens the reference
-period by about 1% across the first ten periods (settling probe of the
-function deck, run by hand). That drift is the same effect as finding 11.
+The own-tap sag now meets its budget. The kick on the other comparator's
+taps is about half of the first channel's 39 uV and still misses the 15 uV
+budget, because the 25 kohm filters isolate the two comparators less than
+100 kohm did. The pulling run is the test that this budget stands for.
+
+The taps run (review/taps.sp) runs the channel at 3.2 pF against the 2.0 pF
+reference and reads the four filtered taps over the last 2 us of 8 us
+against their values with en low. At tt (`make taps`) the V_L filters sag
+407 uV (sensor) and 457 uV (reference) and the V_H filters 137 and
+128 uV. Most of that sag is common to both, so the two swings differ by
+0.0148%, against 0.02%.
 
 The pulling run (review/pulling.sp) reads the electrode at 1.998, 1.999,
 2.000, 2.001 and 2.002 pF against the reference, 32 periods each after the

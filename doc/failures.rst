@@ -141,8 +141,13 @@ Fix: a faster comparator (fourth cut). The input pair went from 14 to
 and its bias diode became three times wider for the margin at V_L, and
 the select chain lost four inverters. The comparator's t_d fell to 1.22 ns
 at 1.62 V and 0.98 ns at 1.98 V at tt, and its C_d now moves from 34.4 to
-22.6 fF (-11.8 fF, bench/comp.sp at tt). The whole-loop budget of 2 fF is
-still missed, because the remaining delay still falls with the supply.
+22.6 fF (-11.8 fF, bench/comp.sp at tt). This second attempt still misses
+the row: the sign-off run reads 10.9, 8.5 and 13.9 fF at tt, ss_cold and
+ff_hot (README), and the whole-loop budget of 2 fF is missed, because the
+remaining delay still falls with the supply. An earlier run of this cut
+read under 10 fF at every corner, but its windows still carried the bias
+drift of item 15, which hid part of the shift. A third attempt is still to
+be made; the row stays in signoff/pending.
 Variants tried through bench/comp.sp and not kept: cross-coupled first
 stage loads (with and without hysteresis), a mirror-loaded two-stage
 comparator, a single output inverter, lvt loads, a doubled mirror stage
