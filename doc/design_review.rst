@@ -118,8 +118,8 @@ corners named, which are not kept in the repository.
      - C_d follows t_d / VDD
      - dV is 0.22 VDD and I is fixed, so even a flat delay moves C_d by 18% over 1.62 to 1.98 V, and the first comparator's delay also fell by about 20%. The first channel read 12.1 and 14.5 fF of supply shift at 3.2 pF at tt and ff_hot
      - serious
-     - Fourth comparator cut (5 um pair, wider tail, shorter select chain): comparator C_d 34.4 fF at 1.62 V moving -11.8 fF at tt, against -15.3 fF before (bench/comp.sp). The 2 fF budget for the whole loop is still missed and written down in doc/failures.rst item 8
-     - supply_3p2 row at every corner; comp bench at both supply ends (comp.cd_shift_ff)
+     - Fourth comparator cut (5 um pair, wider tail, shorter select chain): comparator C_d 34.4 fF at 1.62 V moving -11.8 fF at tt, against -15.3 fF before (bench/comp.sp). Not enough: the row still misses at tt and ff_hot, and the 2 fF budget for the whole loop is missed (doc/failures.rst item 8, second attempt; a third is still to be made)
+     - supply_3p2 row at every corner (pending); comp bench at both supply ends (comp.cd_shift_ff)
    * - 15
      - The whole loop sets C_d, not the comparator alone
      - The loop delay of 2.6 to 3.2 ns against 1.06 ns for the comparator left about 60 fF of C_d on the reference node before any wiring
@@ -198,6 +198,12 @@ corners named, which are not kept in the repository.
      - moderate
      - Not fixed. A grounded met4 shield between columns would add capacitance to plate_ref, which the gain row cannot spare
      - gain and step rows on the extracted core
+   * - 28
+     - Settling after a mode change outlasts the two discarded periods
+     - The gain deck read -4.60% at ss_cold with two periods read after the two discarded ones after tstep rises, and -5.63% with four, so the test MIM and step are still settling in the third and fourth periods
+     - moderate
+     - Not fixed yet. The gain and step decks read four periods. The counter's discard after tsel or tstep must be checked against the mode-change run once the counter exists
+     - gain and step rows; mode-change run
 
 3 Review runs
 -------------
@@ -243,22 +249,23 @@ against their values with en low. At tt (`make taps`) the V_L filters sag
 128 uV. Most of that sag is common to both, so the two swings differ by
 0.0148%, against 0.02%.
 
-The pulling run (review/pulling.sp) reads the electrode at 1.998, 1.999,
-2.000, 2.001 and 2.002 pF against the reference, 32 periods each after the
-two discarded ones. At tt (`make pulling`) the readings are 1996.1, 1997.1,
-1998.0, 1998.9 and 1999.6 fF. Every 1 fF step reads between 0.68 and
-0.94 fF, so the reading follows each step with no dead band and the two
-oscillators do not lock at equal capacitance. The steps read short of
-1 fF because the uncorrected gain is about 4% low (gain row) and because
-the window still carries the start-up drift of finding 11.
+The pulling run (review/pulling.sp, `make pulling`) starts the sensor at
+0, 1/4, 1/2 and 3/4 of a period against the reference by the electrode's
+starting voltage, reads a 2.0 pF electrode 32 periods from each, and steps
+the electrode by 1 fF around 2.0 pF from the aligned and the half-period
+start. It prints the spread of the 2.0 pF reading over the four phases
+(pulling.phase_spread_ff) and the drift between the first and last
+windows. The first channel's version, from the aligned start alone, read
+every 1 fF step as 0.68 to 0.94 fF with no dead band. The run was made on
+the present channel during this work, but its result was not recorded
+here, so the case stays open until `make pulling` is read again.
 
-The mode-change run (review/mode_change.sp) runs test mode with a 3.2 pF
-electrode held at vhold, leaves test mode at 3 us, drops two periods as the
-counter will, and reads eight. A second run reads the same electrode in
-normal mode from the start. At tt (`make mode-change`) the first reading
-after test mode is 3136.2 fF against 3139.1 fF steady, 2.9 fF low. The
-eight-period window is shorter than the counter's 128 periods, so it shows
-the disturbance with less averaging than a conversion will. Both runs also
-carry the start-up drift of finding 11, in different amounts, so part of
-the 2.9 fF is that drift and not the hold string.
-
+The mode-change run (review/mode_change.sp, `make mode-change`) runs test
+mode with a 3.2 pF electrode held at vhold, leaves test mode at 3 us,
+drops two periods as the counter will, and reads eight against a steady
+run. The first channel read the first conversion 2.9 fF low, part of it
+the start-up drift that the latch's new idle state removed. It was not run
+again on the present channel. The gain and step decks, which change mode
+inside one run, read about 1% differently with two-period windows than
+with four, so the settling after a mode change is still longer than the
+two discarded periods, and those decks keep four.

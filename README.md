@@ -36,34 +36,38 @@ extracted netlist.
 
 ## 2 Results
 
-The channel was signed off on its schematic netlists (no layout is drawn
-yet) by the `signoff run signoff/tinycapratio.toml` of `make test` in a clean
-clone on 2026-12-20, which ended SIGNOFF OPEN, and the table below gives its
+The channel was signed off with its matched core drawn and extracted (every
+other block on its schematic) by the `signoff run signoff/tinycapratio.toml`
+of the CI run (.ci/run, make test) on a clean clone of commit 1902732 on 2026-12-21, 35 min on 8 cores, which ended SIGNOFF OPEN, and the table below gives its
 figures. Rows marked open are listed with their reasons in signoff/pending.
+signoff/core.toml, the drawn core alone, ended SIGNOFF PASS in the same run
+(DRC and LVS clean, core_step within 0.4% at every corner).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| 2.6 pF reading error, tt (%) | -5 to 5 | -1.20 | | | met |
-| 2.6 pF reading error, every corner (%) | -20 to 20 | -1.20 | -12.69 | +12.67 | met |
-| Start-up after a 5 us ramp (us) | <= 5 | 1.62 | 1.31 | 1.64 | met |
-| Least saturation margin (mV) | >= 50 | | 57.3 | | met |
-| Offset, equal 2.0 pF, mean and 3 sigma of 20 seeds (%) | -2.5 to 2.5 | -1.10 to +0.98 | | | met |
-| Uncorrected 0.2 pF test step (%) | -6 to 6 | -4.12 | -5.52 | -3.61 | met |
-| 100 fF step scaled by the test step (%) | -3 to 3 | -1.32 | -11.82 | +13.45 | open, MIM corner |
-| Supply shift, 2.0 pF (fF) | <= 10 | 0.35 | 2.28 | 2.75 | met |
-| Supply shift, 3.2 pF (fF) | <= 10 | 12.12 | 10.24 | 14.49 | open |
-| Ripple shift, 20 mV pp at 23 MHz (fF) | <= 3 | 0.07 | 0.16 | 0.51 | met |
-| Supply current (uA) | <= 150 | 98.8 | | | met |
+| 2.6 pF reading error (%) | -5 to 5 at tt, -20 to 20 | -1.29 | -12.19 | +11.62 | met |
+| Readings over periods 3 to 10 and 11 to 18 (fF) | <= 0.5 | 0.03 | 0.39 | 0.01 | met |
+| Start-up after a 5 us ramp (us) | <= 5 | 1.72 | 1.34 | 1.72 | met |
+| Least saturation margin (mV) | >= 50 |  | 60.7 |  | met |
+| Uncorrected 0.2 pF test step (%) | -6 to 6 | -4.73 | -5.63 | -4.14 | met |
+| 100 fF step scaled by the test step (%) | -3 to 3 | -1.50 | -12.03 | +12.35 | open, MIM corner |
+| Same, MIM corner factor divided out (%) | -3 to 3 | -1.50 | +0.02 | -1.96 | met |
+| Supply shift, 2.0 pF (fF) | <= 10 | 0.78 | 1.18 | 2.78 | met |
+| Supply shift, 3.2 pF (fF) | <= 10 | 10.88 | 8.53 | 13.94 | open |
+| Ripple shift, coherent, worst phase (fF) | <= 3 (stretch 1) | 0.08 | 1.66 | 1.34 | met, stretch missed at ss_cold and ff_hot |
+| Supply current (uA) | <= 150 | 100.0 | | | met |
+| Offset, equal 2.0 pF, mean and 3 sigma of 20 seeds (%) | -2.5 to 2.5 | -1.17 to +0.98 | | | met |
 | Resolution, model (fF) | <= 1 | | | | open, model not built |
 | Model against transistors (%) | -2 to 2 | | | | open, model not built |
 | Counter, reset and flow rows | | | | | open, counter not built |
 
-The step row misses at the cap corners because the on-chip step is a MIM,
-whose absolute value moves by about +13% and -12% with the kit's cap
-corner, while the electrode does not. The supply row at 3.2 pF misses
-because the comparator delay still moves 13 to 15% over the supply range,
-against a 5% budget, and the comparator's V_L taps sag by an amount that
-depends on the period. Both are findings of doc/design_review.rst.
+The scaled step misses at the cap corners because every on-chip step
+follows either the MIM's cap corner or the process corner, while the
+electrode does not (three attempts, doc/failures.rst item 10); the project
+row with the MIM corner factor divided out holds. The supply shift at
+3.2 pF misses at tt and ff_hot because the loop's time-like delay still
+falls with the supply (doc/failures.rst item 8). Both are on the pending
+list.
 
 ## 3 Use
 
