@@ -5,7 +5,7 @@ tinycapratio pulling: 2.0 pF reading from four relative phases, and 1 fF steps
 * Both oscillators are released by one en, so the sensor's phase is set
 * by the electrode's starting voltage. An electrode that starts at v0
 * below V_H charges from there and crosses V_H v0 C / I before the
-* reference, which starts from 0 V. That lead is v0 / (2 dV) of a period,
+* reference, which starts from 0 V. That advance is v0 / (2 dV) of a period,
 * so v0 = 0, 0.11, 0.22 and 0.33 VDD give 0, 1/4, 1/2 and 3/4 of a period.
 * The .ic holds the electrode only for the operating point, and en rises
 * at 1 ns, before the sink has moved it by more than a few millivolts.
