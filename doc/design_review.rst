@@ -178,8 +178,8 @@ corners named, which are not kept in the repository.
      - Pulling checked from aligned phases only
      - Both oscillators start in phase, and half a period is about 1,000 periods away, so a lock there would never show
      - serious
-     - The pulling run starts the sensor at 0, 1/4, 1/2 and 3/4 of a period by the electrode's starting voltage. The reading at 2.0 pF moves 0.15 fF between them
-     - pulling run (make pulling)
+     - The pulling run starts the sensor at 0, 1/4, 1/2 and 3/4 of a period by the electrode's starting voltage. It shows a lock at half a period (section 3), not fixed yet
+     - pulling run (make pulling); listed in signoff/pending
    * - 25
      - Waiving the step row waives the typical corner too
      - With 8 fF on the test step, the scaled step reads -3.8% at tt while the gain row shows nothing
@@ -255,13 +255,19 @@ starting voltage, reads a 2.0 pF electrode 32 periods from each, and steps
 the electrode by 1 fF around 2.0 pF from the aligned and the half-period
 start. It prints the spread of the 2.0 pF reading over the four phases
 (pulling.phase_spread_ff) and the drift between the first and last
-windows. A run of this deck at tt on the present circuits and extracted core
-(made during this work before the final CI run) read 1997.95, 1997.80,
-1997.82 and 1997.95 fF from the four phases, a spread of 0.15 fF, with
-0.41 fF of drift between the first and last windows. The 1 fF steps read
-0.95 to 1.13 fF from the aligned and the half-period starts, so the
-reading follows each step with no dead band and the oscillators do not
-lock at any relative phase.
+windows. A run of this deck at tt on the present circuits and extracted core,
+with the start voltages set from the measured lead of 1.9 v0 / VDD periods,
+read 1997.95, 1997.80, 1999.97 and 1997.98 fF from leads of 0, 0.24, 0.50
+and 0.77 of a period. From the half-period start the two oscillators lock:
+their lag stays at 0.496 of a period for 30 periods, the reference period
+is pulled from 332.95 to 332.62 ns and the ratio sits at exactly 1. The
+1 fF steps read 0.99 and 1.13 fF from the aligned start, but 2.62 and
+-0.01 fF from the half-period start, which is a dead band around 2.0 pF.
+An earlier run whose half-period start gave a lead of only 0.42 of a period
+missed the lock. The case is open (finding 24) and listed in
+signoff/pending. The coupling path is not found yet; the kick on the other
+comparator's taps (21 uV against 15 uV) and the shared bond-wire supply
+are the first suspects.
 
 The mode-change run (review/mode_change.sp, `make mode-change`) runs test
 mode with a 3.2 pF electrode held at vhold, leaves test mode at 3 us,

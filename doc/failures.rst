@@ -303,3 +303,18 @@ Fix: with en low the latch now parks the source and the sink on their rail
 dumps, as between ramps, and the node reaches vss through the source's own
 NMOS switch and dump (up and dn_b become NAND gates with en, dn a NOR with
 en_b). The function deck then read 0.03 fF between the two windows at tt.
+
+16 Oscillators lock at half a period
+------------------------------------
+
+Started half a period apart, the sensor at 2.0 pF and the reference lock:
+the reading sits at exactly 2.0 pF, and a 1 fF step reads 2.62 fF one way
+and -0.01 fF the other (pulling run at tt, review/pulling.sp). From the
+aligned start the steps read 0.99 and 1.13 fF.
+
+Cause: not found yet. Both oscillators share the ladder taps, the bias
+lines and the bond-wire supply, and at half a period each one's
+switchover falls in the other's ramp. The kick on the other comparator's
+tap (21 uV, coupling run) is the largest coupling measured so far.
+
+Fix: none yet. The case is listed in signoff/pending.
