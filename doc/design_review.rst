@@ -256,14 +256,14 @@ the electrode by 1 fF around 2.0 pF from the aligned and the half-period
 start. It prints the spread of the 2.0 pF reading over the four phases
 (pulling.phase_spread_ff) and the drift between the first and last
 windows. A run of this deck at tt on the present circuits and extracted core,
-with the start voltages set from the measured lead of 1.9 v0 / VDD periods,
+with the start voltages set from the measured advance of 1.9 v0 / VDD periods,
 read 1997.95, 1997.80, 1999.97 and 1997.98 fF from leads of 0, 0.24, 0.50
 and 0.77 of a period. From the half-period start the two oscillators lock:
 their lag stays at 0.496 of a period for 30 periods, the reference period
 is pulled from 332.95 to 332.62 ns and the ratio sits at exactly 1. The
 1 fF steps read 0.99 and 1.13 fF from the aligned start, but 2.62 and
 -0.01 fF from the half-period start, which is a dead band around 2.0 pF.
-An earlier run whose half-period start gave a lead of only 0.42 of a period
+An earlier run whose half-period start gave an advance of only 0.42 of a period
 missed the lock. The case is open (finding 24) and listed in
 signoff/pending. The coupling path is not found yet; the kick on the other
 comparator's taps (21 uV against 15 uV) and the shared bond-wire supply
