@@ -257,7 +257,7 @@ start. It prints the spread of the 2.0 pF reading over the four phases
 (pulling.phase_spread_ff) and the drift between the first and last
 windows. A run of this deck at tt on the present circuits and extracted core,
 with the start voltages set from the measured advance of 1.9 v0 / VDD periods,
-read 1997.95, 1997.80, 1999.97 and 1997.98 fF from leads of 0, 0.24, 0.50
+read 1997.95, 1997.80, 1999.97 and 1997.98 fF from advances of 0, 0.24, 0.50
 and 0.77 of a period. From the half-period start the two oscillators lock:
 their lag stays at 0.496 of a period for 30 periods, the reference period
 is pulled from 332.95 to 332.62 ns and the ratio sits at exactly 1. The
