@@ -8,7 +8,7 @@ tinycapratio pulling: 2.0 pF reading from four relative phases, and 1 fF steps
 * which starts from 0 V. The advance would be v0 / (2 dV) of a period,
 * but at tt it measures 1.9 v0 / VDD rather than 2.27 v0 / VDD, so
 * v0 = 0, 0.13, 0.26 and 0.39 VDD give 0, 1/4, 1/2 and 3/4 of a period.
-* With 0.22 VDD the sensor leads by only 0.42 of a period and misses a
+* With 0.22 VDD the sensor is ahead by only 0.42 of a period and misses a
 * lock near half a period. The .ic holds the electrode only for the
 * operating point, and en rises at 1 ns, before the sink has moved it by
 * more than a few millivolts.
