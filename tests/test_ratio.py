@@ -234,6 +234,24 @@ def test_first_discarded_period_is_exempt():
         ratio.mean_period([0.0, 1.0, 2.5, 3.5, 4.5, 5.5], 3, end=6.0)
 
 
+def test_one_discarded_period_is_the_exempt_one():
+    edges = [0.0, 2.0, 3.0, 4.0]
+    assert ratio.mean_period(edges, 1, discard=1, end=4.5) == pytest.approx(1.0, rel=1e-12)
+    with pytest.raises(ratio.WaveformError, match="irregular"):
+        ratio.mean_period(edges, 2, discard=0, end=4.5)
+
+
+def test_offset_reads_one_period_after_start_up():
+    # The 0.6% short second period of both trains is the window
+    result = ratio.measure(case("start_up.txt"), periods=1, discard=1)
+    assert result["period_r"] == pytest.approx(0.994 * 317e-9, rel=1e-9)
+    figures = ratio.figures_offset(case("start_up.txt"), 1, discard=1)
+    assert figures["ratio_error_pct"] == pytest.approx(60.0, rel=1e-9)
+    printed = run("--periods", "1", "offset", "start_up.txt", "--discard", "1")
+    assert printed.returncode == 0, printed.stderr
+    assert "ratio_error_pct = 60" in printed.stdout
+
+
 def test_missing_edge_after_the_window_fails():
     edges = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 7.0]
     assert ratio.mean_period(edges[:6], 3, end=5.9) == pytest.approx(1.0, rel=1e-12)

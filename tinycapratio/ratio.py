@@ -153,7 +153,7 @@ def mean_period(edges, periods, discard=DISCARD, name="oscillator", end=None, un
     if periods < 1:
         raise WaveformError("at least one period is needed")
     needed = discard + periods + 1
-    first = max(discard - 1, 0)
+    first = min(discard, 1)
     if len(edges) < needed:
         check_running(edges, first, end, name, until)
         raise WaveformError(f"{name}: {len(edges)} rising edges, {needed} needed for {periods} periods after {discard} discarded")
@@ -193,8 +193,8 @@ def measure(path, periods=None, discard=DISCARD, after=0.0, before=None):
     if whole:
         periods = min(len(sensor_edges), len(reference_edges)) - discard - 1
         if periods < 1:
-            check_running(sensor_edges, max(discard - 1, 0), end, f"{path}: osc_s", until)
-            check_running(reference_edges, max(discard - 1, 0), end, f"{path}: osc_r", until)
+            check_running(sensor_edges, min(discard, 1), end, f"{path}: osc_s", until)
+            check_running(reference_edges, min(discard, 1), end, f"{path}: osc_r", until)
             raise WaveformError(f"{path}: too few edges ({len(sensor_edges)} sensor, {len(reference_edges)} reference)")
 
     period_s = mean_period(sensor_edges, periods, discard, f"{path}: osc_s", end, until)
@@ -279,8 +279,8 @@ def figures_reading(path, expected_pf, periods, after=0.0, windows=1):
     return figures
 
 
-def figures_offset(path, periods):
-    result = measure(path, periods)
+def figures_offset(path, periods, discard=DISCARD):
+    result = measure(path, periods, discard)
     return {"ratio": result["ratio"], "ratio_error_pct": (result["ratio"] - 1) * 100}
 
 
@@ -480,6 +480,7 @@ def main(argv=None):
 
     offset = commands.add_parser("offset")
     offset.add_argument("file")
+    offset.add_argument("--discard", type=int, default=DISCARD, help="periods discarded after start-up (default: 2)")
 
     gain = commands.add_parser("gain")
     gain.add_argument("test")
@@ -527,7 +528,7 @@ def main(argv=None):
             figures = figures_reading(path(options.file), options.expected_pf, options.periods, options.after,
                                       options.windows)
         elif options.command == "offset":
-            figures = figures_offset(path(options.file), options.periods)
+            figures = figures_offset(path(options.file), options.periods, options.discard)
         elif options.command == "gain":
             figures = figures_gain(span(options.test), span(options.test_step), options.periods)
         elif options.command == "step":
