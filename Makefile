@@ -8,7 +8,7 @@ CONFIG  := signoff/tinycapratio.toml
 CORNER  ?= tt
 JOBS    ?= 1
 
-.PHONY: all sim test pytest cases layout signoff bench review coupling pulling mode-change taps crossings clean
+.PHONY: all sim test pytest cases layout signoff cost bench review coupling pulling mode-change taps crossings clean
 
 all: test
 
@@ -40,7 +40,11 @@ signoff: layout
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-test: cases pytest signoff
+test: cases pytest signoff cost
+
+# CPU time of every deck of the last sign-off runs, from their run logs
+cost:
+	$(PYTHON) -m tinycapratio.cost $(wildcard build/signoff/*/spec build/signoff/*/faults/*/run/spec)
 
 # ----------------------------------------------------------------------------
 # Layout

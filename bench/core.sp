@@ -53,10 +53,12 @@ set num_threads=1
 
 * test MIM alone, then with the step
 ac lin 1 100k 100k
+rusage time
 let test_f = -imag(i(vsense_s)) / (2 * pi * 100e3)
 alterparam tstep_on=1
 reset
 ac lin 1 100k 100k
+rusage time
 let step_f = -imag(i(vsense_s)) / (2 * pi * 100e3) - ac1.test_f
 
 * reference
@@ -65,6 +67,7 @@ alterparam ac_s=0
 alterparam ac_r=1
 reset
 ac lin 1 100k 100k
+rusage time
 let ref_f = -imag(i(vsense_r)) / (2 * pi * 100e3)
 
 let test_ff = real(ac1.test_f) * 1e15

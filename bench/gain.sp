@@ -27,6 +27,7 @@ set wr_singlescale
 set wr_vecnames
 save v(osc_s) v(osc_r)
 tran 0.5n 6.76u 0 1n
+rusage time
 wrdata gain.txt v(osc_s) v(osc_r)
 
 * change time for the post step

@@ -65,6 +65,7 @@ Cout  out       0  10f
 .control
 * charging: source pair and comparator input pair
 op
+rusage time
 let source_mv  = (abs(@m.xrp_s.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrp_s.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 let cascode_mv = (abs(@m.xrpc_s.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrpc_s.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 let pair_inp_mv = (@m.xcomp.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcomp.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * 1000
@@ -78,6 +79,7 @@ echo "pair_drain_ref_margin_mv = $&pair_ref_mv"
 alterparam charging=0
 reset
 op
+rusage time
 let sink_mv    = (@m.xrn_s.msky130_fd_pr__nfet_01v8[vds] - @m.xrn_s.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
 let sinkc_mv   = (@m.xrnc_s.msky130_fd_pr__nfet_01v8[vds] - @m.xrnc_s.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
 let tail_mv    = (@m.xcomp.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xcomp.xm5.msky130_fd_pr__nfet_01v8[vdsat]) * 1000

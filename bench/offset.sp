@@ -18,6 +18,7 @@ Vsupply supply 0 DC {vsup}
 set num_threads=1
 save v(osc_s) v(osc_r)
 tran 0.5n 1.62u 0 1n
+rusage time
 set wr_singlescale
 set wr_vecnames
 wrdata osc.txt v(osc_s) v(osc_r)

@@ -92,6 +92,7 @@ foreach case 1 2
       alterparam ripple_phase = 0
       reset
       tran 0.5n $&stop_time 0 1n
+      rusage time
       meas tran sensor_from    when v(osc_s)=$&level rise=3  > /dev/null
       meas tran sensor_to      when v(osc_s)=$&level rise=5  > /dev/null
       meas tran reference_from when v(osc_r)=$&level rise=3  > /dev/null
@@ -149,6 +150,7 @@ foreach case 1 2
       alterparam ripple_phase = $phase
       reset
       tran 0.5n $&stop_time 0 1n
+      rusage time
       wrdata {$oscillator}_{$phase}.txt v(osc_s) v(osc_r)
 
       if pin_done = 0

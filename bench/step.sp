@@ -53,6 +53,7 @@ save v(osc_s) v(osc_r)
 
 * electrode 2.0 pF, test mode, step
 tran 0.5n 10.16u 0 1n
+rusage time
 wrdata modes.txt v(osc_s) v(osc_r)
 echo "t_tsel = $&change_tsel" > changes.txt
 echo "t_tstep = $&change_tstep" >> changes.txt
@@ -63,6 +64,7 @@ alterparam tsel_after=0
 alterparam tstep_after=0
 reset
 tran 0.5n 3.36u 0 1n
+rusage time
 wrdata raised.txt v(osc_s) v(osc_r)
 .endc
 .end

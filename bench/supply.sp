@@ -27,24 +27,28 @@ save v(osc_s) v(osc_r)
 
 * 2.0 pF at 1.62 V
 tran 0.5n 2.38u 0 1n
+rusage time
 wrdata low_2p0.txt v(osc_s) v(osc_r)
 
 * 2.0 pF at 1.98 V
 alterparam vsup=1.98
 reset
 tran 0.5n 2.91u 0 1n
+rusage time
 wrdata high_2p0.txt v(osc_s) v(osc_r)
 
 * 3.2 pF at 1.98 V
 alterparam celec=3.2p
 reset
 tran 0.5n 3.79u 0 1n
+rusage time
 wrdata high_3p2.txt v(osc_s) v(osc_r)
 
 * 3.2 pF at 1.62 V
 alterparam vsup=1.62
 reset
 tran 0.5n 3.1u 0 1n
+rusage time
 wrdata low_3p2.txt v(osc_s) v(osc_r)
 .endc
 .end
