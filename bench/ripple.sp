@@ -13,8 +13,11 @@ tinycapratio ripple: 2.0 pF reading under coherent 23 MHz supply ripple
 * The trim takes T as linear in 1/I. A step scales the bias by the period
 * error, or, once a run lies 0.5% or more from 5 uA, follows the secant
 * through the run at 5 uA, because closer points give a noisy slope. The
-* trim stops within 0.01% (the extraction checks 0.02%), or fails after
-* four runs. The reference case starts from the sensor case's last clean
+* trim stops within 0.015% (the extraction checks 0.02%), or fails after
+* six runs. A period read over two periods scatters by up to about 0.02%,
+* because each edge lies within 0.05 ns of a tight-tolerance run, so a
+* trim to 0.01% could wander for several runs at ss_cold, where 5 uA is
+* already close to coherent. The reference case starts from the sensor case's last clean
 * run, so it usually needs one run. Each run ends 6.3 periods after en,
 * sized from the last run's periods with 2% to spare, and the first from
 * the worst period at 2.0 pF (386 ns).
@@ -42,7 +45,7 @@ save v(osc_s) v(osc_r) v(vdd_pin)
 * ----------------------------------------------------------------------------
 setplot const
 let ripple_hz     = 23e6
-let tolerance     = 1e-4
+let tolerance     = 1.5e-4
 let bias          = 5e-6
 let bias_ua       = 5
 let stop_time     = stop_first
@@ -83,7 +86,7 @@ foreach case 1 2
     let const.measured = 1
   end
 
-  while (coherent = 0) & (runs < 4)
+  while (coherent = 0) & (runs < 6)
 
     * clean run at the present bias
     if measured = 0
@@ -138,7 +141,7 @@ foreach case 1 2
   end
 
   if coherent = 0
-    echo "ripple trim of the $oscillator did not converge in four runs"
+    echo "ripple trim of the $oscillator did not converge in six runs"
   else
     let const.bias_ua = bias * 1e6
     echo {$oscillator}_bias_ua = $&bias_ua
