@@ -8,7 +8,7 @@ CONFIG  := signoff/tinycapratio.toml
 CORNER  ?= tt
 JOBS    ?= 1
 
-.PHONY: all sim test pytest cases layout signoff cost bench review coupling pulling mode-change taps crossings clean
+.PHONY: all sim test pytest cases layout signoff cost bench review coupling pulling mode-change taps timestep crossings clean
 
 all: test
 
@@ -56,7 +56,7 @@ layout:
 # ----------------------------------------------------------------------------
 # Design review runs
 # ----------------------------------------------------------------------------
-review: coupling pulling mode-change taps
+review: coupling pulling mode-change taps timestep
 
 coupling: layout
 	$(SIGNOFF) sim review/review.toml coupling --corner $(CORNER)
@@ -69,6 +69,9 @@ mode-change: layout
 
 taps: layout
 	$(SIGNOFF) sim review/review.toml taps --corner $(CORNER)
+
+timestep: layout
+	$(SIGNOFF) sim review/review.toml timestep --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
 # Crossing corners
