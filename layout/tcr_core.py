@@ -110,7 +110,7 @@ N_GATE_TRACKS = [("up_r", "up_s"), ("dn_r", "dn_s"), ("up_br", "up_bs"), "vbnc",
                  "tsel", "tsel_b", "tstep", "tstep_b", "vdd"]
 SD_TRACKS = ["vss", ("sink_mid_r", "sink_mid_s"), ("sink_r", "sink_s"), ("ramp_r", "ramp_s"),
              ("source_r", "source_s"), ("source_mid_r", "source_mid_s"), ("sense_r", "sense_s"),
-             "elec", "vhold", "plate_ref", "plate_test", "plate_step", "tsel_b", "tstep_b", "vdd"]
+             "elec", "vhold", "plate_test", "plate_step", "tsel_b", "plate_ref", "tstep_b", "vdd"]
 P_GATE_TRACKS = [("up_br", "up_bs"), ("dn_br", "dn_bs"), ("dn_r", "dn_s"), "vbpc",
                  "tsel", "tsel_b", "tstep", "tstep_b", "vss"]
 
@@ -147,6 +147,10 @@ VT_GAP = 0.9            # between columns of different threshold implants
 UNIT = 9.55             # cap_mim_m3_1, 0.2 pF with its extracted edge
 UNIT_GAP = 2.0
 PLATE_WIRE = 0.5        # met4 straps and drops
+SHIELD = 0.4            # grounded met4 between reference and test columns
+SHIELD_OFFSET = 0.4     # shield centre from a middle gap's centre, 0.4 from the wide plate
+ROUTE_IN_GAP = 0.3      # plate route beside a shield
+ROUTE_OFFSET = 0.35     # that route's centre from the gap centre
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -471,20 +475,29 @@ def capacitor_array(x0, y0):
     middle = rows // 2
     half = PLATE_WIRE / 2
 
+    # Routes in the middle gaps keep to the side of their own column, so that
+    # a grounded strip fits between them and the reference column.
+    shields = {}
+    thin = ROUTE_IN_GAP / 2
+
     # the step unit leaves through the gap on its right
     x, y = corner(middle, middle)
     gap = x + UNIT + UNIT_GAP / 2
-    box("met4", x + UNIT, y + UNIT / 2 - half, gap + half, y + UNIT / 2 + half)
-    box("met4", gap - half, y0, gap + half, y + UNIT / 2 + half)
-    drops["plate_step"].append((gap, gap, gap))
+    route = gap - ROUTE_OFFSET
+    box("met4", x + UNIT, y + UNIT / 2 - half, route + thin, y + UNIT / 2 + half)
+    box("met4", route - thin, y0, route + thin, y + UNIT / 2 + half)
+    drops["plate_step"].append((route, route, route))
+    shields[round(gap, 3)] = gap + SHIELD_OFFSET
 
     # the test units above the step unit join those below through the gap on its left
     x, y_above = corner(middle, middle - 1)
     _, y_below = corner(middle, middle + 1)
     gap = x - UNIT_GAP / 2
-    box("met4", gap - half, y_above + 1.0 - half, x, y_above + 1.0 + half)
-    box("met4", gap - half, y_below + UNIT - 1.0 - half, x, y_below + UNIT - 1.0 + half)
-    box("met4", gap - half, y_below + UNIT - 1.0 - half, gap + half, y_above + 1.0 + half)
+    route = gap + ROUTE_OFFSET
+    box("met4", route - thin, y_above + 1.0 - half, x, y_above + 1.0 + half)
+    box("met4", route - thin, y_below + UNIT - 1.0 - half, x, y_below + UNIT - 1.0 + half)
+    box("met4", route - thin, y_below + UNIT - 1.0 - half, route + thin, y_above + 1.0 + half)
+    shields[round(gap, 3)] = gap - SHIELD_OFFSET
 
     # bottom units of the middle columns drop straight down
     for column in range(1, len(cells[0]) - 1):
@@ -501,6 +514,14 @@ def capacitor_array(x0, y0):
         box("met4", min(edge, outside - half), y + 1.0 - half, max(edge, outside + half), y + 1.0 + half)
         box("met4", outside - half, y0, outside + half, y + 1.0 + half)
         drops["plate_test"].append((outside, outside, outside))
+
+    # grounded met4 down every gap between columns, on vias to the bottom plate
+    for column in range(len(cells[0]) - 1):
+        gap = round(x0 + (column + 1) * pitch - UNIT_GAP / 2, 3)
+        centre = shields.get(gap, gap)
+        box("met4", centre - SHIELD / 2, y0, centre + SHIELD / 2, y0 + size)
+        for y in positions(y0, y0 + size, 0.5, 2.0):
+            square("via3", centre, y, 0.2)
     return drops, size
 
 
