@@ -8,7 +8,7 @@ CONFIG  := signoff/tinycapratio.toml
 CORNER  ?= tt
 JOBS    ?= 1
 
-.PHONY: all sim test pytest cases layout signoff cost bench review coupling pulling mode-change taps timestep crossings clean
+.PHONY: all sim test pytest cases layout signoff cost bench review coupling pulling mode-change taps timestep beat crossings clean
 
 all: test
 
@@ -56,7 +56,7 @@ layout:
 # ----------------------------------------------------------------------------
 # Design review runs
 # ----------------------------------------------------------------------------
-review: coupling pulling mode-change taps timestep
+review: coupling pulling mode-change taps timestep beat
 
 coupling: layout
 	$(SIGNOFF) sim review/review.toml coupling --corner $(CORNER)
@@ -72,6 +72,9 @@ taps: layout
 
 timestep: layout
 	$(SIGNOFF) sim review/review.toml timestep --corner $(CORNER)
+
+beat: layout
+	$(SIGNOFF) sim review/review.toml beat --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
 # Crossing corners
