@@ -196,14 +196,14 @@ corners named, which are not kept in the repository.
      - Reference and test plates side by side
      - The drawn array couples plate_ref to plate_test by 7.2 fF. In test mode both plates oscillate, so the two oscillators are coupled through it
      - moderate
-     - Not fixed. A grounded met4 shield between columns would add capacitance to plate_ref, which the gain row cannot spare
-     - gain and step rows on the extracted core
+     - Grounded met4 strips run down every gap between the array's columns, with the test and step routes moved to their own side of the middle gaps. The coupling of plate_ref to plate_test and plate_step falls from 10.1 to 1.9 fF for 2 fF more on plate_ref (layout/wiring.py after `signoff extract signoff/core.toml tcr_core`)
+     - gain and step rows on the extracted core; beat run (make beat)
    * - 28
      - Settling after a mode change outlasts the two discarded periods
      - The gain deck read -4.60% at ss_cold with two periods read after the two discarded ones after tstep rises, and -5.63% with four, so the test MIM and step are still settling in the third and fourth periods
      - moderate
-     - Not fixed yet. The gain and step decks read four periods. The counter's discard after tsel or tstep must be checked against the mode-change run once the counter exists
-     - gain and step rows; mode-change run
+     - The cause was not settling. In test mode the test and reference plates oscillate 11% apart and the 10 fF between them pulled each period by up to 1.4 ns with their relative phase, which turns once in about nine periods (finding 27, doc/failures.rst item 17). With the shields the period wobble is 0.6 ns peak to peak at tt. The gain and step decks keep four periods, which average the remaining beat better than two
+     - gain and step rows; beat run (make beat); mode-change run
 
 3 Review runs
 -------------

@@ -318,3 +318,29 @@ switchover falls in the other's ramp. The kick on the other comparator's
 tap (21 uV, coupling run) is the largest coupling measured so far.
 
 Fix: none yet. The case is listed in signoff/pending.
+
+17 Test plate coupled to the reference plate
+--------------------------------------------
+
+In test mode, with the step added, both oscillators' single periods
+wobbled by 2.8 ns peak to peak at tt over about nine periods, and the ratio
+period by period by 0.37% (the CI run's gain deck waveform, read by
+review/beat.py). The gain deck's reading moved by 1% of the step between
+windows of two and four periods (design review, finding 28).
+
+Cause: the interleaved MIM array put reference and test units side by side
+across 2 um gaps, and the extracted core coupled plate_ref to plate_test by
+7.2 fF and to plate_step by 2.9 fF (layout/wiring.py). A plate that ramps
+at 2.4 mV/ns injects 24 nA, about 0.5% of the 5 uA ramp current, into the
+other plate, with a sign that follows its own ramp direction. The two
+periods differ by 11% in that state, so the relative phase turns slowly
+and each window read a different part of the beat.
+
+Fix: grounded met4 strips, on vias to the grounded bottom plate, run down
+every gap between columns, and the test link and step drop in the middle
+gaps keep to the side of their own column, 0.4 um from the wide plates as
+the met4 rules ask. The two tracks of plate_ref and plate_test below the
+array are no longer neighbours. The coupling falls to 0.9 fF to plate_test
+and 1.0 fF to plate_step, plate_ref gains 2 fF, and the period wobble falls
+to 0.6 ns at tt (make beat). DRC and LVS of signoff/core.toml stay clean.
+
