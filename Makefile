@@ -8,7 +8,7 @@ CONFIG  := signoff/tinycapratio.toml
 CORNER  ?= tt
 JOBS    ?= 1
 
-.PHONY: all sim test pytest cases layout signoff cost bench review coupling pulling mode-change taps timestep beat crossings clean
+.PHONY: all sim test pytest cases layout signoff cost bench review coupling pulling lock mode-change taps timestep beat crossings clean
 
 all: test
 
@@ -56,13 +56,17 @@ layout:
 # ----------------------------------------------------------------------------
 # Design review runs
 # ----------------------------------------------------------------------------
-review: coupling pulling mode-change taps timestep beat
+review: coupling pulling lock mode-change taps timestep beat
 
 coupling: layout
 	$(SIGNOFF) sim review/review.toml coupling --corner $(CORNER)
 
 pulling: layout
 	$(SIGNOFF) sim review/review.toml pulling --corner $(CORNER)
+
+# Period difference and phase from a half-period start, about 15 periods
+lock: layout
+	$(SIGNOFF) sim review/review.toml lock --corner $(CORNER)
 
 mode-change: layout
 	$(SIGNOFF) sim review/review.toml mode_change --corner $(CORNER)
