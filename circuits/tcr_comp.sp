@@ -12,7 +12,15 @@ XM1   drain_inp      inp            tail           vss  sky130_fd_pr__nfet_01v8_
 XM2   drain_ref      ref            tail           vss  sky130_fd_pr__nfet_01v8_lvt W=5    L=0.35  ad=1.45   as=1.45   pd=10.58  ps=10.58        $ matches XM1
 XM3   drain_inp      drain_inp      vdd            vdd  sky130_fd_pr__pfet_01v8     W=0.7   L=0.15  ad=0.203  as=0.203  pd=1.98   ps=1.98         $ short diode, drain margin at V_H
 XM4   drain_ref      drain_ref      vdd            vdd  sky130_fd_pr__pfet_01v8     W=0.7   L=0.15  ad=0.203  as=0.203  pd=1.98   ps=1.98         $ matches XM3
-XM5   tail           vbcmp          vss            vss  sky130_fd_pr__nfet_01v8     W=6     L=1     ad=1.74   as=1.74   pd=12.58   ps=12.58    m=2  $ 10 uA tail, low Vdsat for margin at V_L
+XM5   tail           tail_gate      vss            vss  sky130_fd_pr__nfet_01v8     W=6     L=1     ad=1.74   as=1.74   pd=12.58   ps=12.58    m=2  $ 10 uA tail, low Vdsat for margin at V_L
+
+* Tail gate filter
+* Each precharge of the reference input to V_H lifts the tail by 0.3 V, and
+* the tail's Cgd kicks its gate. The local capacitor takes that kick and
+* the resistor keeps it off the shared vbcmp, where it sped the other
+* comparator's V_H decision and locked the oscillators at half a period.
+XRT   vbcmp          tail_gate      vss                 sky130_fd_pr__res_high_po   w=0.35  l=99.2                                            $ 100k, tau 100 ns against a 3 ns kick
+XCT   tail_gate      vss                                sky130_fd_pr__cap_mim_m3_1  w=22    l=22                                              $ 1 pF, own kick 1 mV
 
 * ----------------------------------------------------------------------------
 * Mirror stage
