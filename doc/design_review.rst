@@ -178,8 +178,8 @@ corners named, which are not kept in the repository.
      - Pulling checked from aligned phases only
      - Both oscillators start in phase, and half a period is about 1,000 periods away, so a lock there would never show
      - serious
-     - The pulling run starts the sensor at 0, 1/4, 1/2 and 3/4 of a period by the electrode's starting voltage. It shows a lock at half a period (section 3), not fixed yet
-     - pulling run (make pulling); listed in signoff/pending
+     - The pulling run starts the sensor at 0, 1/4, 1/2 and 3/4 of a period by the electrode's starting voltage. It showed a lock at half a period, through the comparators' shared tail bias, which a tail-gate filter in each comparator removes (doc/failures.rst item 16)
+     - pulling run (make pulling); lock run (make lock)
    * - 25
      - Waiving the step row waives the typical corner too
      - With 8 fF on the test step, the scaled step reads -3.8% at tt while the gain row shows nothing
@@ -209,8 +209,8 @@ corners named, which are not kept in the repository.
 -------------
 
 The runs below are make targets outside CI (`make coupling`, `make pulling`,
-`make mode-change`, `make taps`, or all four with `make review`), on the
-extracted core. Their results at tt are recorded here.
+`make lock`, `make mode-change`, `make taps`, `make timestep`, `make beat`,
+or all of them with `make review`), on the extracted core. Their results at tt are recorded here.
 
 The coupling run (review/coupling.sp) drives the sensor comparator as in
 the loop, with a triangle between the taps at 3.16 MHz on its input and sel
@@ -225,22 +225,25 @@ figures below come from `make coupling` at tt.
      - Result
      - Budget
    * - Kick on the other comparator's vh_r, peak to peak
-     - 21.1 uV
+     - 17.0 uV
      - 15 uV
    * - Kick on the other comparator's vl_r, peak to peak
-     - 22.9 uV
+     - 26.6 uV
      - 15 uV
    * - Mean shift of the other comparator's vl_r
-     - -28.9 uV
+     - -28.6 uV
      - none set
    * - Own vh_s and vl_s filter, mean shift
-     - +28 uV and -68 uV
+     - +27 uV and -63 uV
      - 100 uV sag
 
 The own-tap sag now meets its budget. The kick on the other comparator's
-taps is about half of the first channel's 39 uV and still misses the 15 uV
-budget, because the 25 kohm filters isolate the two comparators less than
-100 kohm did. The pulling run is the test that this budget stands for.
+taps read 21.1 and 22.9 uV before the tail-gate filter and 17.0 and
+26.6 uV with it, and still misses the 15 uV budget. Most of that figure is
+a slow triangle at the sensor comparator's rate that comes through the
+shared ladder node, together with filter settling, rather than a step at
+each switch, and in 1 us windows of one run it wanders by about 30%. The
+pulling run is the test that this budget stands for, and it shows no lock.
 
 The taps run (review/taps.sp) runs the channel at 3.2 pF against the 2.0 pF
 reference and reads the four filtered taps over the last 2 us of 8 us
@@ -255,19 +258,22 @@ starting voltage, reads a 2.0 pF electrode 32 periods from each, and steps
 the electrode by 1 fF around 2.0 pF from the aligned and the half-period
 start. It prints the spread of the 2.0 pF reading over the four phases
 (pulling.phase_spread_ff) and the drift between the first and last
-windows. A run of this deck at tt on the present circuits and extracted core,
-with the start voltages set from the measured advance of 1.9 v0 / VDD periods,
-read 1997.95, 1997.80, 1999.97 and 1997.98 fF from advances of 0, 0.24, 0.50
-and 0.77 of a period. From the half-period start the two oscillators lock:
-their lag stays at 0.496 of a period for 30 periods, the reference period
-is pulled from 332.95 to 332.62 ns and the ratio sits at exactly 1. The
-1 fF steps read 0.99 and 1.13 fF from the aligned start, but 2.62 and
--0.01 fF from the half-period start, which is a dead band around 2.0 pF.
-An earlier run whose half-period start gave an advance of only 0.42 of a period
-missed the lock. The case is open (finding 24) and listed in
-signoff/pending. The coupling path is not found yet; the kick on the other
-comparator's taps (21 uV against 15 uV) and the shared bond-wire supply
-are the first suspects.
+windows. Before the tail-gate filter the oscillators locked from the
+half-period start, and the 1 fF steps read 2.62 and -0.01 fF. With the
+filter and the array shields, `make pulling` at tt reads 1995.99, 1995.96,
+1996.12 and 1996.13 fF from the four phases (a spread of 0.17 fF), both
+1 fF steps from both starts within 0.05 fF of each other (0.95 to
+0.96 fF), and 0.23 fF of drift between the first and last eight periods.
+The lock run (review/lock.sp, `make lock`) reads the period difference
+and phase period by period at 2.001 pF from the half-period and the
+aligned start, and shows the phase moving from both (-0.48 and -0.50 ns a
+period at tt).
+
+The beat run (`make beat`) reads the gain deck's waveform period by
+period after the step is added, where the test and reference plates run
+11% apart. Before the array shields both periods wobbled by 2.8 ns peak to
+peak at tt with the beat (the CI run's gain waveform); with them the
+wobble is 0.62 and 0.59 ns and the ratio's 0.084%.
 
 The mode-change run (review/mode_change.sp, `make mode-change`) runs test
 mode with a 3.2 pF electrode held at vhold, leaves test mode at 3 us,

@@ -307,17 +307,33 @@ en_b). The function deck then read 0.03 fF between the two windows at tt.
 16 Oscillators lock at half a period
 ------------------------------------
 
-Started half a period apart, the sensor at 2.0 pF and the reference lock:
-the reading sits at exactly 2.0 pF, and a 1 fF step reads 2.62 fF one way
-and -0.01 fF the other (pulling run at tt, review/pulling.sp). From the
-aligned start the steps read 0.99 and 1.13 fF.
+Started half a period apart, the sensor at 2.0 pF and the reference
+locked: the reading sat at exactly 2.0 pF, and a 1 fF step read 2.62 fF
+one way and -0.01 fF the other (pulling run at tt, review/pulling.sp).
+From the aligned start the steps read 0.99 and 1.13 fF.
 
-Cause: not found yet. Both oscillators share the ladder taps, the bias
-lines and the bond-wire supply, and at half a period each one's
-switchover falls in the other's ramp. The kick on the other comparator's
-tap (21 uV, coupling run) is the largest coupling measured so far.
+Cause: both comparator tails hung on one vbcmp line. When a comparator
+crosses V_L its reference input is precharged to V_H, its tail rises by
+0.3 V, and the tail's Cgd kicked vbcmp by 4.8 mV for about 3 ns. At half
+a period that kick falls in the other comparator's V_H decision and cut
+its delay by 0.04 to 0.08 ns, so each oscillator shortened the other's
+period. The lock run (review/lock.sp at tt, 2.001 pF, `make lock`) read a
+period difference of -0.014 ns from the half-period start against
+-0.196 ns with vbcmp split between the comparators. Splitting the core's
+gate lines or the ladder, or removing the bond wire, left the lock in
+place. These splits were made in copies of the lock run's netlist and are
+not kept.
 
-Fix: none yet. The case is listed in signoff/pending.
+Fix: each comparator's tail gate reaches vbcmp through 100 kohm with
+1 pF of MIM to vss, so the kick stays on its own gate (1.0 mV) and the
+other tail moves by under 20 uV. With the filter and the array shields of
+item 17, the lock run reads -0.48 ns from the half-period start with the
+phase moving, and the pulling run reads the four phases within 0.17 fF
+and the 1 fF steps as 0.95 to 0.96 fF from both starts (`make pulling` at
+tt). At ss_cold, with an electrode matched to the reference in copies of
+the lock run, the lock also went away, but the reading still moved by 0.4
+to 0.8 fF with the starting phase. That residual is not a lock and its
+path is not found.
 
 17 Test plate coupled to the reference plate
 --------------------------------------------

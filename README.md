@@ -88,7 +88,7 @@ The make targets are listed in the table below.
 | make bench BENCH=gain CORNER=ss_cold | one bench at one corner |
 | make test | regenerates the test cases, runs pytest, then `signoff run` on each configuration in signoff/, then make cost |
 | make cost | the CPU time of every deck of the last sign-off runs, read from their run logs |
-| make review | the design review runs (coupling, pulling, mode change, taps) at tt |
+| make review | the design review runs at tt: coupling, pulling, lock, mode change, taps, timestep and beat |
 | make crossings | the block benches of review/crossings.toml at tt and at each crossing corner, collected in build/crossings/table.md |
 | make step-options | the test step designs, the capacitor survey and the MIM corner factor at tt, ss_cold and ff_hot |
 
