@@ -242,7 +242,7 @@ taps read 21.1 and 22.9 uV before the tail-gate filter and 17.0 and
 26.6 uV with it, and still misses the 15 uV budget. Most of that figure is
 a slow triangle at the sensor comparator's rate that comes through the
 shared ladder node, together with filter settling, rather than a step at
-each switch, and in 1 us windows of one run it wanders by about 30%. The
+each switch (a probe of the run's waveform made by hand, not kept). The
 pulling run is the test that this budget stands for, and it shows no lock.
 
 The taps run (review/taps.sp) runs the channel at 3.2 pF against the 2.0 pF
