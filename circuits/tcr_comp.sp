@@ -107,4 +107,19 @@ XM57  ref            low_on         vl             vss  sky130_fd_pr__nfet_01v8_
 XM58  ref            pre_high_off   ph             vdd  sky130_fd_pr__pfet_01v8     W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42         $ matches vh switch
 XM59  ref            pre_low_on     pl             vss  sky130_fd_pr__nfet_01v8_lvt W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42         $ matches vl switch
 
+* ----------------------------------------------------------------------------
+* Supply compensation
+* ----------------------------------------------------------------------------
+* The loop's delay acts as a capacitance common to both nodes, and it falls
+* by 16 to 22 fF from 1.62 to 1.98 V, because the swing grows with the
+* supply and every stage runs faster. Each branch below adds a capacitance
+* that grows instead. Its thick-oxide switch, gate on vdd, lets the hold
+* gate follow the input only below about vdd - 0.85 V, so the part of the
+* swing that it follows grows with the supply. The two lengths give two
+* thresholds, so that one branch works at typical and one at fast silicon.
+XM60  inp            vdd            hold_short     vss  sky130_fd_pr__nfet_g5v0d10v5 W=0.42  L=0.5   ad=0.1218 as=0.1218 pd=1.42   ps=1.42         $ cuts off in the swing at tt
+XM61  vss            hold_short     vss            vss  sky130_fd_pr__nfet_01v8_lvt W=1.5   L=1.5   ad=0.435  as=0.435  pd=3.58   ps=3.58         $ 18 fF hold gate
+XM62  inp            vdd            hold_long      vss  sky130_fd_pr__nfet_g5v0d10v5 W=0.42  L=0.7   ad=0.1218 as=0.1218 pd=1.42   ps=1.42         $ higher threshold, for ff
+XM63  vss            hold_long      vss            vss  sky130_fd_pr__nfet_01v8_lvt W=1.5   L=1.5   ad=0.435  as=0.435  pd=3.58   ps=3.58         $ 18 fF hold gate
+
 .ends
