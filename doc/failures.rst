@@ -120,8 +120,8 @@ step moved the reference oscillator's edges by nanoseconds within a few
 periods in runs made by hand, and the ramps alone then cost 1,000 time
 points a microsecond.
 
-8 Supply shift at 3.2 pF, second attempt
-----------------------------------------
+8 Supply shift at 3.2 pF, second and third attempts
+---------------------------------------------------
 
 The first channel read 12.1, 10.2 and 14.5 fF of supply shift at 3.2 pF
 at tt, ss_cold and ff_hot (CI sign-off run of the first channel), against
@@ -146,13 +146,45 @@ the row: the sign-off run reads 10.9, 8.5 and 13.9 fF at tt, ss_cold and
 ff_hot (README), and the whole-loop budget of 2 fF is missed, because the
 remaining delay still falls with the supply. An earlier run of this cut
 read under 10 fF at every corner, but its windows still carried the bias
-drift of item 15, which hid part of the shift. A third attempt is still to
-be made; the row stays in signoff/pending.
+drift of item 15, which hid part of the shift.
 Variants tried through bench/comp.sp and not kept: cross-coupled first
 stage loads (with and without hysteresis), a mirror-loaded two-stage
 comparator, a single output inverter, lvt loads, a doubled mirror stage
 and current-starved output inverters. Each was slower or moved C_d as
-much. The row's figures are in the README's results table.
+much.
+
+Third attempt: a capacitance that grows with the supply. The loop's common
+capacitance was split first (bench/supply_split.py on supply runs). The
+electrode node's C_p + C_d falls by 19.0, 21.9 and 15.8 fF from 1.62 to
+1.98 V at tt, ss_cold and ff_hot, of which the comparator's C_d takes
+11.8, 14.7 and 8.7 fF (bench/comp.sp), the latch's toggle delay 4.2, 5.4
+and 3.4 fF (bench/latch.sp) and the comparator's input 0.2 fF
+(bench/comp_input.sp). The rest, 1.6 to 3.6 fF, lies in the core's
+switches and nodes. A stage that slews a bias current across vdd less a
+threshold would rise with the supply, but it adds about seven times its
+rise as capacitance at 1.62 V, which the gain row at ss_cold cannot take.
+Each comparator input instead carries two nfet_g5v0d10v5 switches with
+their gates on vdd, each into an 18 fF lvt gate. A switch conducts only
+while the node lies below about vdd - 0.85 V, so its gate follows a share
+of the swing that grows with the supply. L = 0.5 um sets that level inside
+the swing at tt and L = 0.7 um at ff_hot. The comparator's input
+capacitance now moves from 6.5 to 19.8 fF at tt, from 4.6 to 9.6 fF at
+ss_cold and from 19.0 to 28.0 fF at ff_hot (bench/comp_input.sp), and the
+electrode node's common capacitance falls by 8.3, 21.9 and 3.5 fF. The
+supply bench reads 5.2, 8.8 and 3.5 fF of shift at 3.2 pF at tt, ss_cold
+and ff_hot, so the row is met at every corner, and the gain row reads
+-4.92, -5.78 and -5.15% (-4.73, -5.63 and -4.14% before).
+
+The whole-loop budget of 2 fF is still missed, because the compensation
+follows the thick-oxide threshold and not the delay. At ss_cold the
+threshold lies above the swing for most of the supply range, so almost
+nothing is compensated, and the shift there grew from 8.5 to 8.8 fF. Near
+cut-off a switch lags the node by an amount that depends on the slope, so
+at 1.98 V and ss_cold the 3.2 pF sensor gets about 2 fF more than a 2.0 pF
+node (9.6 against 7.6 fF, bench/comp_input.sp), and that difference
+outweighs the common part there. The channel figures come from the supply
+and gain benches on the extracted core, run with `signoff sim` at each
+corner.
 
 9 Tap drain that followed the period
 ------------------------------------
