@@ -173,7 +173,8 @@ ss_cold and from 19.0 to 28.0 fF at ff_hot (bench/comp_input.sp), and the
 electrode node's common capacitance falls by 8.3, 21.9 and 3.5 fF. The
 supply bench reads 5.2, 8.8 and 3.5 fF of shift at 3.2 pF at tt, ss_cold
 and ff_hot, so the row is met at every corner, and the gain row reads
--4.92, -5.78 and -5.15% (-4.73, -5.63 and -4.14% before).
+-4.92, -5.78 and -5.15% (-4.73, -5.63 and -4.14% before). The ripple row
+reads 1.80 fF at ss_cold (1.66 before), and step_mim -1.62% at ff_hot.
 
 The whole-loop budget of 2 fF is still missed, because the compensation
 follows the thick-oxide threshold and not the delay. At ss_cold the
