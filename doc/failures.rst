@@ -175,6 +175,9 @@ supply bench reads 5.2, 8.8 and 3.5 fF of shift at 3.2 pF at tt, ss_cold
 and ff_hot, so the row is met at every corner, and the gain row reads
 -4.92, -5.78 and -5.15% (-4.73, -5.63 and -4.14% before). The ripple row
 reads 1.80 fF at ss_cold (1.66 before), and step_mim -1.62% at ff_hot.
+With process and temperature crossed (review/temperature.toml), the supply
+bench reads 7.6 fF at ss, 70 C and 1.9 fF at ff, 0 C, against 12.4 and 9.6
+fF before.
 
 The whole-loop budget of 2 fF is still missed, because the compensation
 follows the thick-oxide threshold and not the delay. At ss_cold the
