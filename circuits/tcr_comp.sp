@@ -112,14 +112,26 @@ XM59  ref            pre_low_on     pl             vss  sky130_fd_pr__nfet_01v8_
 * ----------------------------------------------------------------------------
 * The loop's delay acts as a capacitance common to both nodes, and it falls
 * by 16 to 22 fF from 1.62 to 1.98 V, because the swing grows with the
-* supply and every stage runs faster. Each branch below adds a capacitance
-* that grows instead. Its thick-oxide switch, gate on vdd, lets the hold
-* gate follow the input only below about vdd - 0.85 V, so the part of the
-* swing that it follows grows with the supply. The two lengths give two
-* thresholds, so that one branch works at typical and one at fast silicon.
-XM60  inp            vdd            hold_short     vss  sky130_fd_pr__nfet_g5v0d10v5 W=0.42  L=0.5   ad=0.1218 as=0.1218 pd=1.42   ps=1.42         $ cuts off in the swing at tt
-XM61  vss            hold_short     vss            vss  sky130_fd_pr__nfet_01v8_lvt W=1.5   L=1.5   ad=0.435  as=0.435  pd=3.58   ps=3.58         $ 18 fF hold gate
-XM62  inp            vdd            hold_long      vss  sky130_fd_pr__nfet_g5v0d10v5 W=0.42  L=0.7   ad=0.1218 as=0.1218 pd=1.42   ps=1.42         $ higher threshold, for ff
-XM63  vss            hold_long      vss            vss  sky130_fd_pr__nfet_01v8_lvt W=1.5   L=1.5   ad=0.435  as=0.435  pd=3.58   ps=3.58         $ 18 fF hold gate
+* supply and every stage runs faster. The branch below adds a capacitance
+* that grows instead. Its switch has its gate at 8/9 VDD and its source on
+* the input, so the hold gate follows the input only below 8/9 VDD less a
+* threshold raised by body effect, and the followed share of the swing
+* grows with the supply. That level lies below the swing at ss_cold, where
+* the gain row has little room, and inside it at tt and ff_hot.
+
+* gate divider
+XR60  vdd            switch_gate    vss  sky130_fd_pr__res_high_po   w=0.69 l=80                                          $ 37.5k unit, 5 uA string
+XR61  switch_gate    divider_7      vss  sky130_fd_pr__res_high_po   w=0.69 l=80                                          $ 37.5k unit, 5 uA string
+XR62  divider_7      divider_6      vss  sky130_fd_pr__res_high_po   w=0.69 l=80                                          $ 37.5k unit, 5 uA string
+XR63  divider_6      divider_5      vss  sky130_fd_pr__res_high_po   w=0.69 l=80                                          $ 37.5k unit, 5 uA string
+XR64  divider_5      divider_4      vss  sky130_fd_pr__res_high_po   w=0.69 l=80                                          $ 37.5k unit, 5 uA string
+XR65  divider_4      divider_3      vss  sky130_fd_pr__res_high_po   w=0.69 l=80                                          $ 37.5k unit, 5 uA string
+XR66  divider_3      divider_2      vss  sky130_fd_pr__res_high_po   w=0.69 l=80                                          $ 37.5k unit, 5 uA string
+XR67  divider_2      divider_1      vss  sky130_fd_pr__res_high_po   w=0.69 l=80                                          $ 37.5k unit, 5 uA string
+XR68  divider_1      vss            vss  sky130_fd_pr__res_high_po   w=0.69 l=80                                          $ 37.5k unit, 5 uA string
+
+* switch and hold gate
+XM60  inp            switch_gate    hold           vss  sky130_fd_pr__nfet_01v8     W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42         $ minimum, least fixed load on the input
+XM61  vss            hold           vss            vss  sky130_fd_pr__nfet_01v8_lvt W=1.5   L=1.5   ad=0.435  as=0.435  pd=3.58   ps=3.58    m=2  $ 36 fF hold gate
 
 .ends
