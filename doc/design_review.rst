@@ -118,7 +118,7 @@ corners named, which are not kept in the repository.
      - C_d follows t_d / VDD
      - dV is 0.22 VDD and I is fixed, so even a flat delay moves C_d by 18% over 1.62 to 1.98 V, and the first comparator's delay also fell by about 20%. The first channel read 12.1 and 14.5 fF of supply shift at 3.2 pF at tt and ff_hot
      - serious
-     - Fourth comparator cut (5 um pair, wider tail, shorter select chain): comparator C_d 34.4 fF at 1.62 V moving -11.8 fF at tt, against -15.3 fF before (bench/comp.sp). Not enough, the row still missed at tt and ff_hot. Third attempt: two thick-oxide switches on each comparator input, gates on vdd, add a capacitance that grows with the supply, and the supply bench reads 5.2, 8.8 and 3.5 fF at tt, ss_cold and ff_hot. The 2 fF budget for the whole loop is still missed at every corner (doc/failures.rst item 8)
+     - Fourth comparator cut (5 um pair, wider tail, shorter select chain): comparator C_d 34.4 fF at 1.62 V moving -11.8 fF at tt, against -15.3 fF before (bench/comp.sp). Not enough, the row still missed at tt and ff_hot. Third attempt: an nfet_01v8 switch on each comparator input, gate at 8/9 VDD from a private divider, adds a capacitance that grows with the supply, and the supply bench reads 5.75, 9.04 and 0.30 fF at tt, ss_cold and ff_hot. The 2 fF budget for the whole loop is still missed at tt and ss_cold (doc/failures.rst item 8)
      - supply_3p2 row at every corner (pending); comp bench at both supply ends (comp.cd_shift_ff)
    * - 15
      - The whole loop sets C_d, not the comparator alone

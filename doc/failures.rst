@@ -163,32 +163,58 @@ and 3.4 fF (bench/latch.sp) and the comparator's input 0.2 fF
 switches and nodes. A stage that slews a bias current across vdd less a
 threshold would rise with the supply, but it adds about seven times its
 rise as capacitance at 1.62 V, which the gain row at ss_cold cannot take.
-Each comparator input instead carries two nfet_g5v0d10v5 switches with
-their gates on vdd, each into an 18 fF lvt gate. A switch conducts only
-while the node lies below about vdd - 0.85 V, so its gate follows a share
-of the swing that grows with the supply. L = 0.5 um sets that level inside
-the swing at tt and L = 0.7 um at ff_hot. The comparator's input
-capacitance now moves from 6.5 to 19.8 fF at tt, from 4.6 to 9.6 fF at
-ss_cold and from 19.0 to 28.0 fF at ff_hot (bench/comp_input.sp), and the
-electrode node's common capacitance falls by 8.3, 21.9 and 3.5 fF. The
-supply bench reads 5.2, 8.8 and 3.5 fF of shift at 3.2 pF at tt, ss_cold
-and ff_hot, so the row is met at every corner, and the gain row reads
--4.92, -5.78 and -5.15% (-4.73, -5.63 and -4.14% before). The ripple row
-reads 1.80 fF at ss_cold (1.66 before), and step_mim -1.62% at ff_hot.
-With process and temperature crossed (review/temperature.toml), the supply
-bench reads 7.6 fF at ss, 70 C and 1.9 fF at ff, 0 C, against 12.4 and 9.6
-fF before.
 
-The whole-loop budget of 2 fF is still missed, because the compensation
-follows the thick-oxide threshold and not the delay. At ss_cold the
-threshold lies above the swing for most of the supply range, so almost
-nothing is compensated, and the shift there grew from 8.5 to 8.8 fF. Near
-cut-off a switch lags the node by an amount that depends on the slope, so
-at 1.98 V and ss_cold the 3.2 pF sensor gets about 2 fF more than a 2.0 pF
-node (9.6 against 7.6 fF, bench/comp_input.sp), and that difference
-outweighs the common part there. The channel figures come from the supply
-and gain benches on the extracted core, run with `signoff sim` at each
-corner.
+Each comparator input instead carries an nfet_01v8 switch (W 0.42, L
+0.15) into 36 fF of lvt gate. The switch's source is the input, and its
+gate sits at 8/9 VDD, the tap of a private divider of nine equal
+res_high_po units that draws 5 uA at 1.8 V. The switch conducts only while
+the input lies below that level less its own threshold, which body effect
+raises, so the hold gate follows a share of the swing that grows with the
+supply. The comparator's input capacitance now moves from 4.3 to 16.7 fF
+at tt, from 4.1 to 4.7 fF at ss_cold and from 13.8 to 24.0 fF at ff_hot
+(bench/comp_input.sp, 3.2 pF slope), against 3.7 to 3.6 fF before. The
+electrode node's common capacitance falls by 9.2 and 22.8 fF at tt and
+ss_cold and rises by 0.4 fF at ff_hot. The supply bench reads 5.75, 9.04
+and 0.30 fF of shift at 3.2 pF at tt, ss_cold and ff_hot, so the row is
+met at every corner, and the gain row reads -4.73, -5.66 and -5.01%
+(-4.73, -5.63 and -4.14% before). The function bench reads -1.28% at tt,
+the ripple row 1.70 fF at ss_cold (1.66 before) and step_mim -1.58% at
+ff_hot. The supply current is 110.5 uA at tt (100.0 uA before).
+
+A thick-oxide version was tried first. Its two nfet_g5v0d10v5 switches,
+with their gates on vdd, each fed 18 fF of lvt gate, and their higher
+threshold put the level inside the swing without a divider. It read 5.20,
+8.78 and 3.51 fF on the supply bench and -4.92, -5.78 and -5.15% on the
+gain bench, and it was replaced because the macro uses SKY130 1.8 V
+devices only. With its gate on vdd an nfet_01v8 follows most of the swing
+at every supply despite body effect (comparator input 20.0 fF at ss_cold
+and 1.62 V, bench/comp_input.sp on a variant that is not kept), which the
+gain row cannot take, so its gate is taken from the divider. One minimum
+switch is used, because every switch adds its junction to the input at
+all supplies, and two switches on a 7/8 VDD tap read -5.73% on the gain
+row at ss_cold.
+
+The whole-loop budget of 2 fF is still missed at tt and ss_cold, because
+the compensation follows a threshold and not the delay. At ss_cold the
+level stays below most of the swing over the whole range, so almost
+nothing is compensated, and the shift there grew from 8.5 to 9.0 fF. Near
+cut-off a switch lags the input by an amount that depends on the slope, so
+the 3.2 pF sensor takes more than a 2.0 pF node (16.7 against 14.5 fF at
+1.98 V at tt), and the reading sees that difference at full weight. At tt
+most of the compensation falls in the upper half of the range, so the
+3.2 pF reading rises by 7.1 fF from 1.62 to 1.8 V and falls by 1.3 fF
+above (bench/supply_mid.sp). With process and temperature crossed
+(review/temperature.toml) the supply bench reads 2.2 fF at ff, 0 C (9.6
+before) but 13.3 fF at ss, 70 C, against 12.4 fF before and 7.6 fF with
+the thick-oxide switches. There the level enters the swing only near
+1.98 V, where the slope-dependent part outweighs the common part.
+
+A tap at 11/12 VDD (a variant that is not kept) read 2.84, 9.13 and
+6.55 fF at the three corners and 7.0 fF at ss, 70 C, and its 3.2 pF
+reading rose only 2.8 fF from 1.62 to 1.8 V at tt. It read -5.75% on the
+gain row at ss_cold, so the 8/9 tap is kept for that row's margin. The
+channel figures come from the supply and gain benches on the extracted
+core, run with `signoff sim` at each corner.
 
 9 Tap drain that followed the period
 ------------------------------------
