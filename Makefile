@@ -43,8 +43,11 @@ signoff: layout
 test: cases pytest signoff cost
 
 # CPU time of every deck of the last sign-off runs, from their run logs
+NAMES := $(basename $(notdir $(filter-out %.limits.toml,$(CONFIGS))))
+
 cost:
-	$(PYTHON) -m tinycapratio.cost $(wildcard build/signoff/*/spec build/signoff/*/faults/*/run/spec)
+	$(PYTHON) -m tinycapratio.cost $(foreach name,$(NAMES),build/signoff/$(name)/spec) \
+	  $(wildcard $(foreach name,$(NAMES),build/signoff/$(name)/faults/*/run/spec))
 
 # ----------------------------------------------------------------------------
 # Layout
