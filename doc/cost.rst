@@ -4,26 +4,69 @@ Simulation cost
 1 Method
 --------
 
-Every channel deck runs one ngspice thread, so the time from a run folder's
-run.sp to its last written file is that run's CPU time. The figures below
-are read that way from the run folders of the CI run named in section 2,
-where `signoff run` runs about eight decks at once on an 8-core machine.
-A run takes about 1.7 times as long while eight runs share the machine as
-on an idle one, so these figures are higher than the same decks would take
-alone or two at a time on a 2-core machine.
+Every sign-off deck calls ``rusage time`` after each analysis, so its
+run.log holds one line ``Total analysis time (seconds)`` an analysis, the
+CPU time of that analysis in its one ngspice thread. `make cost`
+(tinycapratio/cost.py) sums those lines for every run folder of the last
+`signoff run` of each configuration in signoff/, planted faults included,
+and fails on a run.log that has none. Netlist parsing and the post steps
+are not counted, and take a few seconds a run.
 
-Each transient keeps the 1 ns maximum step and reltol = 1e-4 that hold
-every edge within 0.05 ns of a reltol = 1e-5 run. A 2 ns step moved the
-reference oscillator's edges by nanoseconds within a few periods, so the
-ramps alone cost about 1,000 time points a microsecond. In the CI run the
-function deck at tt wrote 21,095 time points over 9.1 us and took 512 s.
+2 Transient settings
+--------------------
 
-2 Cost of each deck
+Each channel transient keeps reltol = 1e-4 and a 1 ns maximum step. The
+timestep review run (review/timestep.sp, `make timestep` at tt) reads the
+2.6 pF channel for 3 us at each setting below and compares every rising
+edge with a run at reltol = 1e-5 and a 0.25 ns maximum step. The table
+below gives its figures, from a run of commit b817a0e with two other
+simulations on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Time points
+     - CPU (s)
+     - Largest edge error (ns)
+   * - reltol 1e-5, 0.25 ns (reference)
+     - 20,477
+     - 144.2
+     - 0
+   * - reltol 1e-4, 1 ns (sign-off)
+     - 6,612
+     - 50.9
+     - 0.036
+   * - reltol 1e-4, 2 ns
+     - 5,258
+     - 63.8
+     - 2.304
+   * - reltol 2e-4, 1 ns
+     - 5,140
+     - 49.8
+     - 0.441
+   * - reltol 1e-4, chgtol 1e-13, 1 ns
+     - 5,561
+     - 52.0
+     - 0.174
+
+Only the sign-off setting keeps every edge within 0.05 ns. A longer
+maximum step saves points on the ramps but misplaces single switchovers by
+nanoseconds, and a looser tolerance saves no CPU, because rejected steps
+make up the difference. About two thirds of the time points fall in the
+switchovers, about 135 a switchover in bursts at the decision, at the end
+of the reference precharge and at the re-arming of the latch (a probe of
+the function deck's time points made by hand, not kept).
+
+3 Cost of each deck
 -------------------
 
-The table below gives the CPU time of each deck of
-`signoff run signoff/tinycapratio.toml` at each corner, from the CI run (.ci/run, make test) on a clean clone of commit
-1902732 on 2026-12-21, which took 35 min on 8 cores.
+The table below gives the analysis time of each deck of
+`signoff run signoff/tinycapratio.toml` and `signoff run signoff/core.toml`
+at each corner, printed by `make cost` at the end of the CI run (.ci/run,
+make test) on a clean clone of commit 46a8a40 on 2026-12-21, which took
+14.5 min on 8 cores. The offset deck's row sums its 20 seeds, and the
+headroom row under a fault is the planted fault's rerun.
 
 .. list-table::
    :header-rows: 1
@@ -33,70 +76,91 @@ The table below gives the CPU time of each deck of
      - ss_cold (s)
      - ff_hot (s)
      - Total (min)
+   * - core
+     - 0
+     - 0
+     - 0
+     - 0.0
    * - current
-     - 151
-     - 
-     - 
-     - 2.5
+     - 36
+     -
+     -
+     - 0.6
    * - function
-     - 512
-     - 443
-     - 608
-     - 26.0
+     - 191
+     - 169
+     - 221
+     - 9.7
    * - gain
-     - 392
-     - 383
-     - 442
-     - 20.3
+     - 164
+     - 165
+     - 183
+     - 8.5
    * - headroom
-     - 
-     - 3
-     - 
-     - 0.1
+     -
+     - 0
+     -
+     - 0.0
    * - offset
-     - 2722
-     - 
-     - 
-     - 45.4
+     - 583
+     -
+     -
+     - 9.7
    * - ripple
-     - 697
-     - 930
-     - 761
-     - 39.8
+     - 377
+     - 383
+     - 432
+     - 19.9
    * - startup
-     - 321
-     - 298
-     - 380
-     - 16.6
+     - 95
+     - 82
+     - 114
+     - 4.9
    * - step
-     - 760
-     - 741
-     - 787
-     - 38.1
+     - 300
+     - 306
+     - 336
+     - 15.7
    * - supply
-     - 562
-     - 554
-     - 549
-     - 27.8
+     - 211
+     - 213
+     - 235
+     - 11.0
+   * - headroom, fault comp_bias_diode_narrow
+     -
+     - 0
+     -
+     - 0.0
    * - all decks
-     - 
-     - 
-     - 
-     - 216.6
+     -
+     -
+     -
+     - 79.9
 
-signoff/core.toml (DRC, LVS, extraction and the core_step deck at three
-corners, and its planted fault) takes under a minute.
 
-3 Against the budget
+4 Against the budget
 --------------------
 
 The budget is 100 core-minutes for every configuration's `signoff run`
-together, and 60 s for the function deck at tt. Both are missed: the
-decks took 217 core-minutes in all, and the function deck 512 s at tt. The function deck must run 18 periods of a 2.6 pF node to
-read its two windows, about 9.1 us at tt, and cannot fit 60 s at the
-present cost per microsecond. The offset deck's 20 mismatch samples and
-the supply, step and ripple decks at three corners take most of the rest.
-What was cut is listed in doc/failures.rst item 7: two-period windows where
-no mode change precedes them, mode changes inside one run, a coherent
-ripple deck with short windows, a start-up deck that ends 3.5 us after the
-ramp, and four fewer inverters in each comparator.
+together, and 60 s for the function deck at tt. The decks took 79.9
+core-minutes in the run above, so the first is met, with 20 core-minutes
+to spare. The function deck took 191 s at tt, so the second is missed. It
+must run 18 periods of a 2.6 pF node to read its two windows, about 9.1 us
+at tt, and the channel costs about 20 s of CPU a microsecond, because each
+switchover is a chain of fast edges through about 340 MOSFETs.
+
+The previous record of 217 core-minutes timed each run folder from its
+first to its last file. That measure includes netlist parsing and any
+time a run spends off the CPU, and it read the function deck at tt as
+512 s in the CI run of commit 1902732, against 209 s of CPU when the same
+deck ran alone on commit 1e66a2a (`make sim`, timed by hand). Part of the
+fall to 79.9 core-minutes is that change of method, and part is the cuts
+below.
+
+What was cut is listed in doc/failures.rst item 7. The offset deck now
+reads one period after the start-up period, because mismatch is static
+and the transient has no noise, which halves its cost. The start-up and
+current decks end sooner. The next cuts would have to come from the
+circuits: fewer cascaded stages in the comparator's select and precharge
+chain and in the latch's blanking, whose bursts take about a third of the
+points of a switchover.

@@ -46,7 +46,7 @@ corners named, which are not kept in the repository.
      - With the 1.75 pF cap-low reference, t_d falling 10% over supply reads 9.7 fF plus series terms at 3.2 pF
      - serious
      - t_d budgets of 1.5, 1.2 and 1.0 ns, each moving <= 5% over supply. The comparator's third cut reaches 1.06 ns at tt and moves 13 to 15% (see 10)
-     - supply_3p2 row at every corner (supply bench). The sign-off run reads 12.1, 10.2 and 14.5 fF at tt, ss_cold and ff_hot, so the row is open
+     - supply_3p2 row at every corner (supply bench). The first channel's sign-off run read 12.1, 10.2 and 14.5 fF at tt, ss_cold and ff_hot. With the supply compensation of finding 14 the CI run reads 5.92, 9.06 and 0.34 fF, so the row is met
    * - 3
      - Switch resistance in the sensed path
      - A 20 um gate loses 2.7% of the period at ss_cold
@@ -118,8 +118,8 @@ corners named, which are not kept in the repository.
      - C_d follows t_d / VDD
      - dV is 0.22 VDD and I is fixed, so even a flat delay moves C_d by 18% over 1.62 to 1.98 V, and the first comparator's delay also fell by about 20%. The first channel read 12.1 and 14.5 fF of supply shift at 3.2 pF at tt and ff_hot
      - serious
-     - Fourth comparator cut (5 um pair, wider tail, shorter select chain): comparator C_d 34.4 fF at 1.62 V moving -11.8 fF at tt, against -15.3 fF before (bench/comp.sp). Not enough, the row still missed at tt and ff_hot. Third attempt: an nfet_01v8 switch on each comparator input, gate at 8/9 VDD from a private divider, adds a capacitance that grows with the supply, and the supply bench reads 5.75, 9.04 and 0.30 fF at tt, ss_cold and ff_hot. The 2 fF budget for the whole loop is still missed at tt and ss_cold (doc/failures.rst item 8)
-     - supply_3p2 row at every corner (pending); comp bench at both supply ends (comp.cd_shift_ff)
+     - Fourth comparator cut (5 um pair, wider tail, shorter select chain): comparator C_d 34.4 fF at 1.62 V moving -11.8 fF at tt, against -15.3 fF before (bench/comp.sp). Not enough, the row still missed at tt and ff_hot. Third attempt: an nfet_01v8 switch on each comparator input, gate at 8/9 VDD from a private divider, adds a capacitance that grows with the supply, and the CI sign-off run reads 5.92, 9.06 and 0.34 fF at tt, ss_cold and ff_hot. The 2 fF budget for the whole loop is still missed at tt and ss_cold, and the crossing ss at 70 C reads 13.3 fF (doc/failures.rst item 8)
+     - supply_3p2 row at every corner; comp and comp_input benches at both supply ends
    * - 15
      - The whole loop sets C_d, not the comparator alone
      - The loop delay of 2.6 to 3.2 ns against 1.06 ns for the comparator left about 60 fF of C_d on the reference node before any wiring
@@ -160,8 +160,8 @@ corners named, which are not kept in the repository.
      - Simulation cost
      - 160 core-minutes for one sign-off run
      - serious
-     - Shorter windows, mode changes inside one run, a coherent ripple deck with short windows, four fewer inverters a comparator. The cost per deck is in doc/cost.rst
-     - doc/cost.rst from the CI run
+     - Shorter windows, mode changes inside one run, a coherent ripple deck with short windows, four fewer inverters a comparator, and an offset deck that reads one period. Every deck reports its analysis time, and the CI run reads 79.9 core-minutes against 100. The function deck still takes 191 s at tt against 60 s
+     - doc/cost.rst from the CI run (make cost)
    * - 22
      - Ripple bench never coherent
      - No oscillator period was near a whole number of 23 MHz cycles, so 128 periods averaged the ripple error down about 70 times

@@ -114,11 +114,17 @@ drivers, precharge logic, blanking) that the simulator follows in 150 to
 Fix: in part. The comparator's select chain lost four of its inverters,
 the benches read four periods after two discarded instead of eight, the
 gain and step decks change mode inside one run as the counter does, and
-the ripple deck reads a few periods in the coherent case instead of 128
-(doc/cost.rst). The 1 ns maximum step stays, because a 2 ns
-step moved the reference oscillator's edges by nanoseconds within a few
-periods in runs made by hand, and the ramps alone then cost 1,000 time
-points a microsecond.
+the ripple deck reads a few periods in the coherent case instead of 128.
+The offset deck then read one period after the start-up period, because
+mismatch is static and the transient has no noise, and three seeds read
+within 0.011% of the two-period reading at half the CPU (`signoff sim`
+of the offset deck with three samples at tt, before and after). The
+start-up and current decks end sooner, and every deck reports its
+analysis time for `make cost` (doc/cost.rst). The 1 ns maximum step stays, because a 2 ns
+step misplaces single edges by 2.3 ns and reltol = 2e-4 by 0.44 ns, for
+no saving in CPU (`make timestep`). The sign-off runs now take 79.9
+core-minutes of analysis time in CI, within their budget of 100, but the
+function deck still takes 191 s at tt against 60 s (doc/cost.rst).
 
 8 Supply shift at 3.2 pF, second and third attempts
 ---------------------------------------------------
@@ -179,7 +185,12 @@ and 0.30 fF of shift at 3.2 pF at tt, ss_cold and ff_hot, so the row is
 met at every corner, and the gain row reads -4.73, -5.66 and -5.01%
 (-4.73, -5.63 and -4.14% before). The function bench reads -1.28% at tt,
 the ripple row 1.70 fF at ss_cold (1.66 before) and step_mim -1.58% at
-ff_hot. The supply current is 110.5 uA at tt (100.0 uA before).
+ff_hot. The supply current is 110.5 uA at tt (100.0 uA before). These
+figures come from `signoff sim` runs of the benches before the array
+shields of item 17 and the tail-gate filter of item 16. With both, the CI
+sign-off run reads 5.92, 9.06 and 0.34 fF on the supply row and -4.33,
+-5.84 and -4.82% on the gain row (README), which leaves 0.16% of margin at
+ss_cold.
 
 A thick-oxide version was tried first. Its two nfet_g5v0d10v5 switches,
 with their gates on vdd, each fed 18 fF of lvt gate, and their higher

@@ -38,25 +38,27 @@ extracted netlist.
 
 The channel was signed off with its matched core drawn and extracted (every
 other block on its schematic) by the `signoff run signoff/tinycapratio.toml`
-of the CI run (.ci/run, make test) on a clean clone of commit 1902732 on 2026-12-21, 35 min on 8 cores, which ended SIGNOFF OPEN, and the table below gives its
-figures. Rows marked open are listed with their reasons in signoff/pending.
+of the CI run (.ci/run, make test) on a clean clone of commit 46a8a40 on
+2026-12-21, which ended SIGNOFF OPEN after 14.5 min on 8 cores and 79.9
+core-minutes of analysis time (doc/cost.rst), and the table below gives
+its figures. Rows marked open are listed with their reasons in signoff/pending.
 signoff/core.toml, the drawn core alone, ended SIGNOFF PASS in the same run
-(DRC and LVS clean, core_step within 0.4% at every corner).
+(DRC and LVS clean, core_step within 1.1% at every corner).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| 2.6 pF reading error (%) | -5 to 5 at tt, -20 to 20 | -1.29 | -12.19 | +11.62 | met |
-| Readings over periods 3 to 10 and 11 to 18 (fF) | <= 0.5 | 0.03 | 0.39 | 0.01 | met |
-| Start-up after a 5 us ramp (us) | <= 5 | 1.72 | 1.34 | 1.72 | met |
+| 2.6 pF reading error (%) | -5 to 5 at tt, -20 to 20 | -1.37 | -12.24 | +11.18 | met |
+| Readings over periods 3 to 10 and 11 to 18 (fF) | <= 0.5 | 0.01 | 0.16 | 0.04 | met |
+| Start-up after a 5 us ramp (us) | <= 5 | 1.30 | 1.34 | 1.74 | met |
 | Least saturation margin (mV) | >= 50 |  | 60.7 |  | met |
-| Uncorrected 0.2 pF test step (%) | -6 to 6 | -4.73 | -5.63 | -4.14 | met |
-| 100 fF step scaled by the test step (%) | -3 to 3 | -1.50 | -12.03 | +12.35 | open, MIM corner |
-| Same, MIM corner factor divided out (%) | -3 to 3 | -1.50 | +0.02 | -1.96 | met |
-| Supply shift, 2.0 pF (fF) | <= 10 | 0.78 | 1.18 | 2.78 | met |
-| Supply shift, 3.2 pF (fF) | <= 10 | 10.88 | 8.53 | 13.94 | open |
-| Ripple shift, coherent, worst phase (fF) | <= 3 (stretch 1) | 0.08 | 1.66 | 1.34 | met, stretch missed at ss_cold and ff_hot |
-| Supply current (uA) | <= 150 | 100.0 | | | met |
-| Offset, equal 2.0 pF, mean and 3 sigma of 20 seeds (%) | -2.5 to 2.5 | -1.17 to +0.98 | | | met |
+| Uncorrected 0.2 pF test step (%) | -6 to 6 | -4.33 | -5.84 | -4.82 | met |
+| 100 fF step scaled by the test step (%) | -3 to 3 | -1.11 | -11.77 | +11.95 | open, MIM corner |
+| Same, MIM corner factor divided out (%) | -3 to 3 | -1.11 | +0.31 | -2.31 | met |
+| Supply shift, 2.0 pF (fF) | <= 10 | 0.70 | 1.34 | 0.61 | met |
+| Supply shift, 3.2 pF (fF) | <= 10 | 5.92 | 9.06 | 0.34 | met |
+| Ripple shift, coherent, worst phase (fF) | <= 3 (stretch 1) | 0.28 | 0.76 | 1.27 | met, stretch missed at ff_hot |
+| Supply current (uA) | <= 150 | 110.4 | | | met |
+| Offset, equal 2.0 pF, mean and 3 sigma of 20 seeds (%) | -2.5 to 2.5 | -1.75 to +1.47 | | | met |
 | Resolution, model (fF) | <= 1 | | | | open, model not built |
 | Model against transistors (%) | -2 to 2 | | | | open, model not built |
 | Counter, reset and flow rows | | | | | open, counter not built |
@@ -65,9 +67,11 @@ The scaled step misses at the cap corners because every on-chip step
 follows either the MIM's cap corner or the process corner, while the
 electrode does not (three attempts, doc/failures.rst item 10); the project
 row with the MIM corner factor divided out holds. The supply shift at
-3.2 pF misses at tt and ff_hot because the loop's time-like delay still
-falls with the supply (doc/failures.rst item 8). Both are on the pending
-list.
+3.2 pF is met at every corner with a capacitance on each comparator input
+that grows with the supply (doc/failures.rst item 8, third attempt), but
+the whole-loop budget of 2 fF of common capacitance is still missed at tt
+and ss_cold, and the margins at ss_cold are thin (0.94 fF on the supply
+shift and 0.16% on the test step).
 
 ## 3 Use
 
