@@ -87,8 +87,9 @@ and the droop for one latch edge.
 
 Each block's shortest bench ran on the core's extracted netlist and the
 other blocks' schematics at tt and at each crossing. The table below gives
-the main figures, all from `make crossings` (build/crossings/table.md
-holds every figure and the run times).
+the main figures, all from `make crossings` on commit 0adc5c7, whose
+comparator carries the tail-gate filter and the supply compensation
+(build/crossings/table.md holds every figure and the run times).
 
 .. list-table::
    :header-rows: 1
@@ -166,11 +167,11 @@ holds every figure and the run times).
      - 1.19
      - 0.807
    * - Comparator C_d shift, 1.62 to 1.98 V (fF)
-     - -11.8
+     - -11.9
      - -14.7
-     - -8.73
+     - -8.64
      - -14.7
-     - -8.73
+     - -8.64
    * - Reference switching, longest (ns)
      - 32.5
      - 35.8
