@@ -232,6 +232,15 @@ and `make crossings` prints that verdict. The source current at V_H falls
 see the same loss, which cancels in the ratio to first order. The case is
 listed here and is not mended yet.
 
+The comparator's supply compensation rests on a MOS threshold, so the
+loop blocks and the supply bench also run with process and temperature
+crossed (`make temperature`, review/temperature.toml, run on the
+circuits of commit 0adc5c7). There the supply bench reads 12.7 fF of shift
+at 3.2 pF at ss, 70 C, above the row's 10 fF, and 2.0 fF at ff, 0 C. The
+comparator without the compensation read 12.4 fF at ss, 70 C (doc/failures.rst
+item 8). The case is listed here and is not mended yet, and
+`make temperature` fails while it stands.
+
 Every other figure stays within its budget at every crossing. The taps
 hold their fractions, and the precharge levels sit within 0.04 mV of their
 taps. The shortest tap filter time constant, 0.59 us at ss_cold_rc_low,

@@ -94,6 +94,7 @@ The make targets are listed in the table below.
 | make cost | the CPU time of every deck of the last sign-off runs, read from their run logs |
 | make review | the design review runs at tt: coupling, pulling, lock, mode change, taps, timestep and beat |
 | make crossings | the block benches of review/crossings.toml at tt and at each crossing corner, collected in build/crossings/table.md |
+| make temperature | the comparator, latch and supply benches at ss, 70 C and ff, 0 C (review/temperature.toml); it fails while the supply row is missed at ss, 70 C |
 | make step-options | the test step designs, the capacitor survey and the MIM corner factor at tt, ss_cold and ff_hot |
 
 CI runs `.ci/run`, which installs pytest and calls `make test`.
