@@ -118,7 +118,7 @@ corners named, which are not kept in the repository.
      - C_d follows t_d / VDD
      - dV is 0.22 VDD and I is fixed, so even a flat delay moves C_d by 18% over 1.62 to 1.98 V, and the first comparator's delay also fell by about 20%. The first channel read 12.1 and 14.5 fF of supply shift at 3.2 pF at tt and ff_hot
      - serious
-     - Fourth comparator cut (5 um pair, wider tail, shorter select chain): comparator C_d 34.4 fF at 1.62 V moving -11.8 fF at tt, against -15.3 fF before (bench/comp.sp). Not enough, the row still missed at tt and ff_hot. Third attempt: an nfet_01v8 switch on each comparator input, gate at 8/9 VDD from a private divider, adds a capacitance that grows with the supply, and the CI sign-off run reads 5.92, 9.06 and 0.34 fF at tt, ss_cold and ff_hot. The 2 fF budget for the whole loop is still missed at tt and ss_cold, and the crossing ss at 70 C reads 13.3 fF (doc/failures.rst item 8)
+     - Fourth comparator cut (5 um pair, wider tail, shorter select chain): comparator C_d 34.4 fF at 1.62 V moving -11.8 fF at tt, against -15.3 fF before (bench/comp.sp). Not enough, the row still missed at tt and ff_hot. Third attempt: an nfet_01v8 switch on each comparator input, gate at 8/9 VDD from a private divider, adds a capacitance that grows with the supply, and the CI sign-off run reads 5.92, 9.06 and 0.34 fF at tt, ss_cold and ff_hot. The 2 fF budget for the whole loop is still missed at tt and ss_cold, and the crossing ss at 70 C reads 12.7 fF (make temperature, doc/crossings.rst)
      - supply_3p2 row at every corner; comp and comp_input benches at both supply ends
    * - 15
      - The whole loop sets C_d, not the comparator alone
