@@ -220,6 +220,15 @@ before) but 13.3 fF at ss, 70 C, against 12.4 fF before and 7.6 fF with
 the thick-oxide switches. There the level enters the swing only near
 1.98 V, where the slope-dependent part outweighs the common part.
 
+The compensation also adds mismatch. Its minimum switch sets the level
+at which the hold gate joins, and the kit's threshold mismatch is largest
+on minimum devices. The offset deck's 20 seeds read a sigma of 0.54% in
+the CI run, against 0.40% for the same seeds with the compensation taken
+out (a copy of the tree run by hand, not kept), so the 3 sigma band grew
+from -1.32..+1.05% to -1.75..+1.47%, inside the offset row's 2.5%. A
+larger switch would cut that mismatch but add fixed capacitance to both
+inputs, which the gain row at ss_cold has no room for.
+
 A tap at 11/12 VDD (a variant that is not kept) read 2.84, 9.13 and
 6.55 fF at the three corners and 7.0 fF at ss, 70 C, and its 3.2 pF
 reading rose only 2.8 fF from 1.62 to 1.8 V at tt. It read -5.75% on the
