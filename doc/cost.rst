@@ -150,12 +150,13 @@ at tt, and the channel costs about 20 s of CPU a microsecond, because each
 switchover is a chain of fast edges through about 340 MOSFETs.
 
 The previous record of 217 core-minutes timed each run folder from its
-first to its last file. That measure includes netlist parsing and any
-time a run spends off the CPU, and it read the function deck at tt as
-512 s in the CI run of commit 1902732, against 209 s of CPU when the same
-deck ran alone on commit 1e66a2a (`make sim`, timed by hand). Part of the
-fall to 79.9 core-minutes is that change of method, and part is the cuts
-below.
+first to its last file. The same measure, taken by hand on the run
+folders of the CI run above, gives 81.4 core-minutes, close to its
+analysis time, so the method does not explain the fall. That earlier CI run read the function deck at
+tt as 512 s, against 209 s of CPU for the same deck run alone on a later
+commit with the same circuits (`make sim` on 1e66a2a, timed by hand), so
+it was slowed by other load on the machine, which was not recorded. Part
+of the fall is that load, and part is the cuts below.
 
 What was cut is listed in doc/failures.rst item 7. The offset deck now
 reads one period after the start-up period, because mismatch is static
