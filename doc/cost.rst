@@ -143,8 +143,12 @@ headroom row under a fault is the planted fault's rerun.
 
 The budget is 100 core-minutes for every configuration's `signoff run`
 together, and 60 s for the function deck at tt. The decks took 79.9
-core-minutes in the run above, so the first is met, with 20 core-minutes
-to spare. The function deck took 191 s at tt, so the second is missed. It
+core-minutes in the run above. A second CI run, on commit b4f0e96 with the
+same decks and the same figures, read 103.7 core-minutes, with every deck
+25 to 30% slower, so the machine's speed moves by that much from one run
+to the next. The first budget is therefore met in one run and missed by
+4% in the other, and it is not met with margin. The function deck took
+191 s at tt (228 s in the second run), so the second budget is missed. It
 must run 18 periods of a 2.6 pF node to read its two windows, about 9.1 us
 at tt, and the channel costs about 20 s of CPU a microsecond, because each
 switchover is a chain of fast edges through about 340 MOSFETs.

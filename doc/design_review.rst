@@ -160,7 +160,7 @@ corners named, which are not kept in the repository.
      - Simulation cost
      - 160 core-minutes for one sign-off run
      - serious
-     - Shorter windows, mode changes inside one run, a coherent ripple deck with short windows, four fewer inverters a comparator, and an offset deck that reads one period. Every deck reports its analysis time, and the CI run reads 79.9 core-minutes against 100. The function deck still takes 191 s at tt against 60 s
+     - Shorter windows, mode changes inside one run, a coherent ripple deck with short windows, four fewer inverters a comparator, and an offset deck that reads one period. Every deck reports its analysis time, and two CI runs of the same decks read 79.9 and 103.7 core-minutes against 100. The function deck still takes 191 to 228 s at tt against 60 s
      - doc/cost.rst from the CI run (make cost)
    * - 22
      - Ripple bench never coherent

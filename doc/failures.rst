@@ -122,9 +122,10 @@ of the offset deck with three samples at tt, before and after). The
 start-up and current decks end sooner, and every deck reports its
 analysis time for `make cost` (doc/cost.rst). The 1 ns maximum step stays, because a 2 ns
 step misplaces single edges by 2.3 ns and reltol = 2e-4 by 0.44 ns, for
-no saving in CPU (`make timestep`). The sign-off runs now take 79.9
-core-minutes of analysis time in CI, within their budget of 100, but the
-function deck still takes 191 s at tt against 60 s (doc/cost.rst).
+no saving in CPU (`make timestep`). The sign-off runs took 79.9 and
+103.7 core-minutes of analysis time in two CI runs of the same decks,
+against a budget of 100, and the function deck 191 and 228 s at tt against
+60 s (doc/cost.rst).
 
 8 Supply shift at 3.2 pF, second and third attempts
 ---------------------------------------------------

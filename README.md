@@ -41,7 +41,8 @@ other block on its schematic) by the `signoff run signoff/tinycapratio.toml`
 of the CI run (.ci/run, make test) on a clean clone of commit 46a8a40 on
 2026-12-21, which ended SIGNOFF OPEN after 14.5 min on 8 cores and 79.9
 core-minutes of analysis time (doc/cost.rst), and the table below gives
-its figures. Rows marked open are listed with their reasons in signoff/pending.
+its figures. A second CI run on commit b4f0e96 gave the same figures and
+verdicts, in 19.1 min and 103.7 core-minutes. Rows marked open are listed with their reasons in signoff/pending.
 signoff/core.toml, the drawn core alone, ended SIGNOFF PASS in the same run
 (DRC and LVS clean, core_step within 1.1% at every corner).
 
