@@ -88,6 +88,7 @@ Ccmp_r   cmp_r    0  10f
 
 * source at the low tap
 op
+rusage time
 let in_ua = i(vin) * 1e6
 let source_ua_vl = i(velec) * 1e6
 let source_ratio_vl = source_ua_vl / in_ua
@@ -109,6 +110,7 @@ echo "cmp_cascode_margin_mv = $&cmp_cascode_mv"
 alterparam level=0.68
 reset
 op
+rusage time
 let source_ua_vh = i(velec) * 1e6
 let source_ratio_vh = source_ua_vh / (i(vin) * 1e6)
 let source_mv = (abs(@m.xrp_s.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrp_s.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
@@ -122,6 +124,7 @@ echo "source_cascode_margin_mv = $&source_cascode_mv"
 alterparam charging=0
 reset
 op
+rusage time
 let sink_ua_vh = -i(velec) * 1e6
 let sink_ratio_vh = sink_ua_vh / (i(vin) * 1e6)
 echo "sink_ua_vh = $&sink_ua_vh"
@@ -131,6 +134,7 @@ echo "sink_ratio_vh = $&sink_ratio_vh"
 alterparam level=0.46
 reset
 op
+rusage time
 let sink_ua_vl = -i(velec) * 1e6
 let sink_ratio_vl = sink_ua_vl / (i(vin) * 1e6)
 let sink_mv = (@m.xrn_s.msky130_fd_pr__nfet_01v8[vds] - @m.xrn_s.msky130_fd_pr__nfet_01v8[vdsat]) * 1000

@@ -64,6 +64,7 @@ foreach rate 1.5625e6 2.5e6
     let rise_from = 4 * ramp_s
     let stop = bottom + 5n
     tran 0.2n $&stop 0 1n
+    rusage time
     let rise = 0
     let fall = 0
     meas tran rise integ i(vcharge) from=$&rise_from to=$&top

@@ -70,6 +70,7 @@ echo "ripple_worst_uv_pp = $&ripple_worst_uv_pp"
 
 * tap levels after the supply step
 alterparam vsup={vdd + step}
+rusage time
 reset
 op
 let vh_s_final = v(vh_s)
@@ -82,6 +83,7 @@ let vl_r_final = v(vl_r)
 * measures are new in this plot, so one that fails leaves its name
 * undefined and voids the run instead of keeping an older value.
 alterparam vsup={vdd}
+rusage time
 reset
 tran 5n 10u 0 5n
 let vh_s_target = op1.v(vh_s) + 0.632 * (op2.vh_s_final - op1.v(vh_s))
@@ -100,5 +102,6 @@ echo "tau_vh_s_us = $&tau_vh_s_us"
 echo "tau_vl_s_us = $&tau_vl_s_us"
 echo "tau_vh_r_us = $&tau_vh_r_us"
 echo "tau_vl_r_us = $&tau_vl_r_us"
+rusage time
 .endc
 .end

@@ -88,6 +88,7 @@ foreach index 0 1 2
     reset
   end
   tran 0.05n 750n 0 5n
+  rusage time
   let half = v(supply)[0] / 2
 
   * Each measure writes to /dev/null, so that only the figures echoed

@@ -53,6 +53,37 @@ def test_unreadable_log_fails(tmp_path, capsys, lines, words):
     assert words in capsys.readouterr().err
 
 
+def write_command(spec, bench, run, *lines, decks=()):
+    folder = spec / bench / run
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("\n".join(["resolution_ff = 0.8", *lines]) + "\n")
+    for deck, seconds in decks:
+        (folder / deck).mkdir()
+        (folder / deck / "run.log").write_text(line(seconds) + "\n")
+
+
+def test_command_bench_adds_its_decks(tmp_path):
+    write_command(tmp_path, "model", "tt", decks=(("channel", 40), ("comp", 1.5)))
+    write_command(tmp_path, "model", "ff_hot", line(2), decks=(("channel", 50),))
+    write_command(tmp_path, "counter", "tt", line(3.5))
+    table = cost.collect(tmp_path)
+    assert table["model"] == {"ff_hot": 52.0, "tt": 41.5}
+    assert table["counter"] == {"tt": 3.5}
+
+
+def test_command_bench_without_time_fails(tmp_path):
+    write_command(tmp_path, "flow", "tt")
+    with pytest.raises(cost.CostError, match="printed no analysis time and ran no deck"):
+        cost.collect(tmp_path)
+
+
+def test_command_bench_deck_without_time_fails(tmp_path):
+    write_command(tmp_path, "model", "tt", line(1), decks=(("channel", 40),))
+    (tmp_path / "model" / "tt" / "channel" / "run.log").write_text("no time here\n")
+    with pytest.raises(cost.CostError, match="no analysis time"):
+        cost.collect(tmp_path)
+
+
 def test_missing_log_or_folder_fails(tmp_path):
     (tmp_path / "ripple" / "tt").mkdir(parents=True)
     with pytest.raises(cost.CostError, match="no run.log"):

@@ -8,6 +8,11 @@ one line ``Total analysis time (seconds) = X`` an analysis. A run folder is
 SPEC/BENCH/RUN, where RUN is a corner or a corner and a sample. The time of
 a run is the sum of its lines. A run.log without such a line, or with one
 that does not parse, is an error, because its cost would read as zero.
+
+A command bench leaves command.log in place of run.log. Its time is the sum
+of the run.log files of the decks that it ran, in folders below its own,
+and of the same lines in command.log, which a command that runs no deck
+prints for the CPU time of its tools.
 """
 
 import argparse
@@ -28,8 +33,8 @@ class CostError(Exception):
 # Reading run logs
 # ----------------------------------------------------------------------------
 
-def run_seconds(log_path):
-    """Sum of the analysis times in one run.log."""
+def run_seconds(log_path, required=True):
+    """Sum of the analysis times in one log, and the number of lines."""
     try:
         with open(log_path, errors="replace") as handle:
             lines = handle.read().splitlines()
@@ -49,8 +54,21 @@ def run_seconds(log_path):
             raise CostError(f"{log_path}: cannot read the line {line!r}")
         total += seconds
         found += 1
-    if found == 0:
+    if found == 0 and required:
         raise CostError(f"{log_path}: no analysis time, so the deck does not call 'rusage time'")
+    return total, found
+
+
+def command_seconds(run_folder):
+    """Sum over a command bench's own log and the deck logs below it."""
+    total, found = run_seconds(os.path.join(run_folder, "command.log"), required=False)
+    for folder, _, files in os.walk(run_folder):
+        if folder != run_folder and "run.log" in files:
+            seconds, _ = run_seconds(os.path.join(folder, "run.log"))
+            total += seconds
+            found += 1
+    if found == 0:
+        raise CostError(f"{run_folder}: the command printed no analysis time and ran no deck")
     return total
 
 
@@ -81,10 +99,14 @@ def collect(spec_folder, benches=None):
             if not os.path.isdir(run_folder):
                 continue
             log = os.path.join(run_folder, "run.log")
-            if not os.path.exists(log):
-                raise CostError(f"{run_folder}: no run.log")
+            if os.path.exists(log):
+                seconds, _ = run_seconds(log)
+            elif os.path.exists(os.path.join(run_folder, "command.log")):
+                seconds = command_seconds(run_folder)
+            else:
+                raise CostError(f"{run_folder}: no run.log or command.log")
             corners = table.setdefault(bench, collections.OrderedDict())
-            corners[corner_of(run)] = corners.get(corner_of(run), 0.0) + run_seconds(log)
+            corners[corner_of(run)] = corners.get(corner_of(run), 0.0) + seconds
     if not table:
         raise CostError(f"{spec_folder}: no run folders")
     return table

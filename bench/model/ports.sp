@@ -1,0 +1,75 @@
+tinycapratio model ports: capacitance at the sense ports in the loop
+* ----------------------------------------------------------------------------
+* ports.sp  sense-port capacitance of tcr_core for the model
+* ----------------------------------------------------------------------------
+* Capacitance is read from the AC current of a 1 V source at 100 kHz on
+* each sense port, with the port held at mid swing. At that frequency the
+* switch resistance moves the reading by well under 0.01%.
+
+.param vsup={vdd} level={0.57 * vsup} tstep_on=0 ac_s=1 ac_r=0 celec=2.0p
+
+Vsupply  vdd  0  {vsup}
+
+* ----------------------------------------------------------------------------
+* Bias
+* ----------------------------------------------------------------------------
+* One diode per line at the channel's current densities, so that the
+* bias follows the corner as tcr_bias does.
+Ibn    vdd   vbn   5u
+XMBN   vbn   vbn   0      0    sky130_fd_pr__nfet_01v8     W=4    L=13  ad=1.16   as=1.16   pd=8.58  ps=8.58
+Ibp    vbp   0     5u
+XMBP   vbp   vbp   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=40   L=10  ad=11.6   as=11.6   pd=80.58 ps=80.58
+Ibpc   vbpc  0     0.5u
+XMBPC  vbpc  vbpc  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4.7 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Ibnc   vdd   vbnc  0.5u
+XMBNA  vbnc  vbnc  nc_mid 0    sky130_fd_pr__nfet_01v8     W=0.5  L=20  ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMBNB  nc_mid vbnc 0      0    sky130_fd_pr__nfet_01v8     W=0.5  L=20  ad=0.145  as=0.145  pd=1.58  ps=1.58
+
+* ----------------------------------------------------------------------------
+* Controls at the rails
+* ----------------------------------------------------------------------------
+* The source and the sink both feed each node, so both drain nodes load it
+* as the switchovers do on average, and only the difference of the two
+* currents flows through the sense switch. A sense switch that carries the
+* whole ramp current acts as a common-gate stage, and the port then reads
+* the electrode 4% high.
+Vup_s    up_s   0  {vsup}
+Vup_bs   up_bs  0  0
+Vdn_s    dn_s   0  {vsup}
+Vdn_bs   dn_bs  0  0
+Vup_r    up_r   0  {vsup}
+Vup_br   up_br  0  0
+Vdn_r    dn_r   0  {vsup}
+Vdn_br   dn_br  0  0
+Vtsel    tsel   0  0
+Vtstep   tstep  0  {tstep_on * vsup}
+Vhold    vhold  0  {0.46 * vsup}
+Rpad     elec   electrode  50
+Celec    electrode  0  {celec}
+
+Vsense_s sense_s 0 DC {level} AC {ac_s}
+Vsense_r sense_r 0 DC {level} AC {ac_r}
+
+Xcore vdd 0 vbp vbpc vbn vbnc vhold up_s up_bs dn_s dn_bs up_r up_br dn_r dn_br
++     tsel tstep elec sense_s sense_r tcr_core
+
+.control
+set num_threads=1
+
+* sensor with its 2.0 pF electrode, then the reference
+ac lin 1 100k 100k
+rusage time
+let sensor_f = -imag(i(vsense_s)) / (2 * pi * 100e3)
+alterparam ac_s=0
+alterparam ac_r=1
+reset
+ac lin 1 100k 100k
+let reference_f = -imag(i(vsense_r)) / (2 * pi * 100e3)
+rusage time
+
+let sensor_ff = real(ac1.sensor_f) * 1e15
+let reference_ff = real(reference_f) * 1e15
+echo "sensor_ff = $&sensor_ff"
+echo "reference_ff = $&reference_ff"
+.endc
+.end
