@@ -13,6 +13,8 @@ fails, or a figure that a deck does not print, stops the bench.
 """
 
 import argparse
+import dataclasses
+import json
 import os
 import re
 import subprocess
@@ -236,6 +238,18 @@ def main(argv=None):
     except (BenchError, WaveformError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+
+    record = {
+        "corner": os.environ.get("SIGNOFF_CORNER", ""),
+        "vdd": args.vdd,
+        "sensor": dataclasses.asdict(sensor),
+        "reference": dataclasses.asdict(reference),
+        "comparator_input_ff": {name: value for name, value in figures["comp_input"].items() if name.startswith("c_in_")},
+        "tap_ripple_uv_pp": figures["ladder"].get("ripple_worst_uv_pp"),
+        "figures": results,
+    }
+    with open(os.path.join(args.dir, "model.json"), "w") as handle:
+        json.dump(record, handle, indent=1)
 
     print("note: the noise terms are estimates from .noise at a static operating point")
     for name, value in results.items():

@@ -15,11 +15,12 @@ Vsupply supply 0 DC {vsup}
 
 .control
 set num_threads=1
-save v(osc_s) v(osc_r)
+save v(osc_s) v(osc_r) v(xchannel.sense_s) v(xchannel.sense_r)
 tran 0.5n $&stop_time 0 1n
 rusage time
 set wr_singlescale
 set wr_vecnames
 wrdata osc.txt v(osc_s) v(osc_r)
+wrdata ramps.txt v(xchannel.sense_s) v(xchannel.sense_r)
 .endc
 .end
