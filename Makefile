@@ -8,7 +8,7 @@ CONFIG  := signoff/tinycapratio.toml
 CORNER  ?= tt
 JOBS    ?= 1
 
-.PHONY: all sim test pytest cases layout signoff cost bench review coupling pulling lock mode-change taps timestep beat crossings temperature clean
+.PHONY: all sim test pytest cases layout signoff cost records plots bench review coupling pulling lock mode-change taps timestep beat crossings temperature clean
 
 all: test
 
@@ -48,6 +48,18 @@ NAMES := $(basename $(notdir $(filter-out %.limits.toml,$(CONFIGS))))
 cost:
 	$(PYTHON) -m tinycapratio.cost $(foreach name,$(NAMES),build/signoff/$(name)/spec) \
 	  $(wildcard $(foreach name,$(NAMES),build/signoff/$(name)/faults/*/run/spec))
+
+# ----------------------------------------------------------------------------
+# Model records
+# ----------------------------------------------------------------------------
+# Linearity, resolution against periods, and the supply and ripple shifts
+# that the model predicts, from the last sign-off run of the channel
+records:
+	$(PYTHON) -m tinycapratio.records --spec build/signoff/tinycapratio/spec --out build/records/records.md
+
+# The datasheet's curves in doc, from the same run (needs matplotlib)
+plots:
+	$(PYTHON) -m tinycapratio.records --spec build/signoff/tinycapratio/spec --out build/records/records.md --plots doc
 
 # ----------------------------------------------------------------------------
 # Layout
