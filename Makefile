@@ -8,7 +8,7 @@ CONFIG  := signoff/tinycapratio.toml
 CORNER  ?= tt
 JOBS    ?= 1
 
-.PHONY: all sim test pytest cases layout signoff cost bench review coupling pulling lock mode-change taps timestep beat crossings temperature clean
+.PHONY: all sim test pytest cases layout signoff cost bench counter reset review coupling pulling lock mode-change taps timestep beat crossings temperature clean
 
 all: test
 
@@ -23,6 +23,16 @@ sim: layout
 # One bench at one corner, e.g. make bench BENCH=gain CORNER=ss_cold
 bench: layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Counter logic
+# ----------------------------------------------------------------------------
+# Self-checking testbench and reset test of rtl/tcr_counter.sv in Icarus
+counter: layout
+	$(SIGNOFF) sim $(CONFIG) counter --corner tt
+
+reset: layout
+	$(SIGNOFF) sim $(CONFIG) reset --corner tt
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -154,15 +154,17 @@ module tcr_window #(
                 saturated <= 1'b0;
                 count     <= '0;
             end else if (counting) begin
-                if (count == FULL) saturated <= 1'b1;
-                else               count     <= count + 1'b1;
+                if (count != FULL)     count     <= count + 1'b1;
+                if (count >= FULL - 1) saturated <= 1'b1;
                 if (rise && edges == EDGE_WIDTH'(EDGES)) begin
                     counting <= 1'b0;
                     finished <= 1'b1;
                 end
             end
 
-            if (timeout && !counting) begin
+            // A window still open at the watchdog is saturated too, because
+            // one that opened late need not have reached FULL by then
+            if (timeout) begin
                 count     <= FULL;
                 saturated <= 1'b1;
             end

@@ -62,7 +62,12 @@ signoff/core.toml, the drawn core alone, ended SIGNOFF PASS in the same run
 | Offset, equal 2.0 pF, mean and 3 sigma of 20 seeds (%) | -2.5 to 2.5 | -1.75 to +1.47 | | | met |
 | Resolution, model (fF) | <= 1 | | | | open, model not built |
 | Model against transistors (%) | -2 to 2 | | | | open, model not built |
-| Counter, reset and flow rows | | | | | open, counter not built |
+| Counter testbench, failed checks (make counter) | 0 | 0 | | | met |
+| Outputs unknown after reset (make reset) | 0 | 0 | | | met |
+| Counter flow rows | | | | | open, flow not built |
+
+The counter and reset rows were added after that run, and their figures
+come from `make counter` and `make reset` in Icarus, which no corner bears on.
 
 The scaled step misses at the cap corners because every on-chip step
 follows either the MIM's cap corner or the process corner, while the
@@ -76,8 +81,9 @@ shift and 0.16% on the test step).
 
 ## 3 Use
 
-The project needs ngspice, KLayout's Python module, Magic and Netgen, the
-SKY130 kit under $PDK_ROOT, Python 3 with pytest, and the sign-off command
+The project needs ngspice, Icarus Verilog (12 or 13), KLayout's Python
+module, Magic and Netgen, the SKY130 kit under $PDK_ROOT, Python 3 with
+numpy and pytest, and the sign-off command
 `signoff`, which is installed on the design machines and is the project's
 sign-off. Only a last line of SIGNOFF PASS from `signoff run` is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list
@@ -91,6 +97,8 @@ The make targets are listed in the table below.
 | make layout | draws tcr_core into build/gds/tcr_core.gds and doc/tcr_core_layout.png |
 | make sim | channel reading a 2.6 pF electrode at tt; prints both periods, the ratio and the reading in fF |
 | make bench BENCH=gain CORNER=ss_cold | one bench at one corner |
+| make counter | the counter's self-checking testbench in Icarus (bench/counter), printing its failed checks |
+| make reset | the counter's reset test in Icarus, printing the output bits left unknown after reset |
 | make test | regenerates the test cases, runs pytest, then `signoff run` on each configuration in signoff/, then make cost |
 | make cost | the CPU time of every deck of the last sign-off runs, read from their run logs |
 | make review | the design review runs at tt: coupling, pulling, lock, mode change, taps, timestep and beat |
@@ -98,7 +106,7 @@ The make targets are listed in the table below.
 | make temperature | the comparator, latch and supply benches at ss, 70 C and ff, 0 C (review/temperature.toml); it fails while the supply row is missed at ss, 70 C |
 | make step-options | the test step designs, the capacitor survey and the MIM corner factor at tt, ss_cold and ff_hot |
 
-CI runs `.ci/run`, which installs pytest and calls `make test`.
+CI runs `.ci/run`, which installs pytest and numpy and calls `make test`.
 doc/cost.rst gives the CPU time of every deck.
 
 ## 4 Documents
