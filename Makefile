@@ -8,7 +8,7 @@ CONFIG  := signoff/tinycapratio.toml
 CORNER  ?= tt
 JOBS    ?= 1
 
-.PHONY: all sim test pytest cases layout signoff cost bench counter reset review coupling pulling lock mode-change taps timestep beat crossings temperature clean
+.PHONY: all sim test pytest cases layout signoff cost bench counter reset counter-fault review coupling pulling lock mode-change taps timestep beat crossings temperature clean
 
 all: test
 
@@ -33,6 +33,10 @@ counter: layout
 
 reset: layout
 	$(SIGNOFF) sim $(CONFIG) reset --corner tt
+
+# The planted counter fault, caught by the counter's row alone
+counter-fault:
+	$(SIGNOFF) run review/counter_fault.toml --only faults -v -j 1
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

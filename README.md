@@ -99,6 +99,7 @@ The make targets are listed in the table below.
 | make bench BENCH=gain CORNER=ss_cold | one bench at one corner |
 | make counter | the counter's self-checking testbench in Icarus (bench/counter), printing its failed checks |
 | make reset | the counter's reset test in Icarus, printing the output bits left unknown after reset |
+| make counter-fault | plants tests/faults/counter_window_short.patch in a copy and shows the counter row catching it (review/counter_fault.toml) |
 | make test | regenerates the test cases, runs pytest, then `signoff run` on each configuration in signoff/, then make cost |
 | make cost | the CPU time of every deck of the last sign-off runs, read from their run logs |
 | make review | the design review runs at tt: coupling, pulling, lock, mode change, taps, timestep and beat |
