@@ -8,7 +8,7 @@ CONFIG  := signoff/tinycapratio.toml
 CORNER  ?= tt
 JOBS    ?= 1
 
-.PHONY: all sim test pytest cases layout signoff cost records plots bench review coupling pulling lock mode-change taps timestep beat crossings temperature clean
+.PHONY: all sim test pytest cases layout signoff cost records plots bench counter reset counter-fault review coupling pulling lock mode-change taps timestep beat crossings temperature clean
 
 all: test
 
@@ -23,6 +23,20 @@ sim: layout
 # One bench at one corner, e.g. make bench BENCH=gain CORNER=ss_cold
 bench: layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Counter logic
+# ----------------------------------------------------------------------------
+# Self-checking testbench and reset test of rtl/tcr_counter.sv in Icarus
+counter: layout
+	$(SIGNOFF) sim $(CONFIG) counter --corner tt
+
+reset: layout
+	$(SIGNOFF) sim $(CONFIG) reset --corner tt
+
+# The planted counter fault, caught by the counter's row alone
+counter-fault:
+	$(SIGNOFF) run review/counter_fault.toml --only faults -v -j 1
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
