@@ -85,6 +85,7 @@ Ccmp_s   cmp_s    0  10f
 Ccmp_r   cmp_r    0  10f
 
 .control
+set num_threads=1
 
 * source at the low tap
 op

@@ -40,6 +40,7 @@ Xcomp   vdd 0 inp vh_s vl_s ph_s pl_s sel vbcmp out tcr_comp
 Cout    out    0  11f
 
 .control
+set num_threads=1
 save v(inp) v(out) v(vh_s) v(vl_s) v(sel) v(xcomp.held)
 let slopes = vector(2)
 let slopes[0] = 1.5625e6
@@ -61,6 +62,7 @@ foreach supply 1.62 1.98
       alterparam slope=$rate
       reset
       tran 0.02n 90n 0 0.05n
+      rusage time
       let threshold = v(vh_s)[0]
       if $tap = 0
         let threshold = v(vl_s)[0]
@@ -85,6 +87,7 @@ foreach supply 1.62 1.98
     alterparam rising=$tap
     reset
     tran 0.1n 80n 0 0.2n
+    rusage time
     let half = $supply / 2
     meas tran t_sel when v(sel)=$&half cross=1
     meas tran t_held when v(xcomp.held)=$&half cross=1

@@ -30,6 +30,7 @@ Cload_pl_r  pl_r   0  45f
 Cload_hold  vhold  0  15f
 
 .control
+set num_threads=1
 save v(vdd) v(vh_s) v(vl_s) v(vh_r) v(vl_r) v(ph_s) v(pl_s) v(ph_r) v(pl_r) v(vhold) i(vsupply)
 
 * taps and precharge levels

@@ -443,3 +443,41 @@ array are no longer neighbours. The coupling falls to 0.9 fF to plate_test
 and 1.0 fF to plate_step, plate_ref gains 2 fF, and the period wobble falls
 to 0.6 ns at tt (make beat). DRC and LVS of signoff/core.toml stay clean.
 
+
+18 Sense port read 4% high in the model's first cut
+---------------------------------------------------
+
+The model's first cut took each node's capacitance from a 100 kHz AC reading
+at its sense port with the core charging, as the core bench does. Its
+periods came out 3.9% longer than the 2.0 pF channel's at tt (model bench,
+signoff sim at tt), far outside the 2% that the model must hold.
+
+Cause: with the port held by a voltage source, the whole ramp current of
+about 5 uA flowed through the sense switch, and a switch that carries
+current acts as a common-gate stage. The electrode's plate moved 1.042 V
+for each volt at the port, so the port read the 2.0 pF electrode as
+2.084 pF. In the loop the sense switch carries no current.
+
+Fix: the model's port deck (bench/model/ports.sp) turns on the source and
+the sink of each oscillator together, so only their difference, about
+0.18 uA, flows through the sense switch, and both drain nodes load the node
+as the switchovers do on average. The model's periods then lie within
+0.07% of the channel's at tt, -0.87% at ss_cold and +1.01% at ff_hot. The
+core bench reads the test step as a ratio of two ports that both carry the
+ramp current, so it is affected much less. It was not rerun in the
+balanced state.
+
+19 Counter words at the top of the range
+----------------------------------------
+
+The counter's first cut failed two cases of its testbench (make counter): a
+window that ended exactly as its word reached 16383 gave that word without
+overflow, and a window that opened after the watchdog's first half and then
+stopped read 14766 with overflow set, instead of the saturated 16383.
+
+Cause: the saturation flag was set only on the clock after the word reached
+its top, and the watchdog saturated only windows that had not opened.
+
+Fix: the flag is set as the word reaches 16383, and the watchdog saturates
+every window that is still open when it ends the conversion
+(rtl/tcr_counter.sv).

@@ -30,6 +30,7 @@ DECKS = {
     "ladder":     "bench/ladder.sp",
     "latch":      "bench/latch.sp",
     "comp":       "bench/model/comp.sp",
+    "comp_ends":  "bench/comp.sp",
     "comp_input": "bench/comp_input.sp",
     "ports":      "bench/model/ports.sp",
     "noise":      "bench/model/noise.sp",
@@ -245,6 +246,8 @@ def main(argv=None):
         "sensor": dataclasses.asdict(sensor),
         "reference": dataclasses.asdict(reference),
         "comparator_input_ff": {name: value for name, value in figures["comp_input"].items() if name.startswith("c_in_")},
+        "supply_ends": {name: value for block in ("comp_ends", "latch") for name, value in figures[block].items()
+                        if name.endswith(("_low_ns", "_high_ns", "_low_mv", "_high_mv", "_1v62_ns", "_1v98_ns"))},
         "tap_ripple_uv_pp": figures["ladder"].get("ripple_worst_uv_pp"),
         "figures": results,
     }

@@ -10,9 +10,10 @@ number of periods, and the supply and ripple shifts that the model
 predicts beside the transistor figures. With --plots it also draws the
 datasheet's curves.
 
-The supply prediction scales the swing with the supply and takes the
-comparator's input capacitance at each supply end, and holds the currents,
-trip points and loop delay at the corner's values. The ripple prediction
+The supply prediction scales the swing with the supply, and takes the
+comparator's input capacitance, trip points and delay and the latch's delay
+from their block runs at each supply end. The currents stay at the corner's
+values, because the bench bias holds them. The ripple prediction
 is the coherent worst case, a swing error equal to the tap ripple, without
 the comparator's own supply rejection.
 """
@@ -63,42 +64,77 @@ def transistor_figures(spec):
 
 
 def input_capacitance(record, supply, fast):
-    name = "c_in_{}{}_ff".format("fast_" if fast else "", f"{supply:.2f}".replace(".", "v").rstrip("0"))
+    name = "c_in_{}{}_ff".format("fast_" if fast else "", _supply_tag(supply))
     try:
         return record["comparator_input_ff"][name] * 1e-15
     except KeyError:
         raise RecordError(f"model.json at {record.get('corner')}: no {name}") from None
 
 
+def _supply_tag(supply):
+    return f"{supply:.2f}".replace(".", "v").rstrip("0")
+
+
+def slope_input(record, supply, electrode_pf):
+    """Comparator input capacitance at the slope of an electrode, between the
+    2.0 pF and 3.2 pF slopes that the block bench ramps, linear in slope."""
+    fast = input_capacitance(record, supply, True)
+    slow = input_capacitance(record, supply, False)
+    share = (1 / electrode_pf - 1 / 2.0) / (1 / 3.2 - 1 / 2.0)
+    return fast + (slow - fast) * share
+
+
 # ----------------------------------------------------------------------------
 # Records
 # ----------------------------------------------------------------------------
 
-def linearity(sensor, reference):
+def with_electrode(sensor, record, electrode_pf, supply=None):
+    """The sensor on another electrode, with the comparator's input
+    capacitance at that electrode's slope."""
+    supply = record["vdd"] if supply is None else supply
+    own = input_capacitance(record, record["vdd"], True)
+    return dataclasses.replace(sensor, capacitance=electrode_pf * 1e-12,
+                               parasitic=sensor.parasitic - own + slope_input(record, supply, electrode_pf))
+
+
+def linearity(sensor, reference, record):
     """Reading at each electrode value, and its distance from the line
     through the two ends, in F."""
-    readings = [model.reading(model.with_capacitance(sensor, value * 1e-12), reference) for value in SWEEP_PF]
+    readings = [model.reading(with_electrode(sensor, record, value), reference) for value in SWEEP_PF]
     slope = (readings[-1] - readings[0]) / (SWEEP_PF[-1] - SWEEP_PF[0])
     return [(value, reading, reading - (readings[0] + slope * (value - SWEEP_PF[0])))
             for value, reading in zip(SWEEP_PF, readings)]
 
 
-def at_supply(osc, record, supply, fast):
-    """The oscillator with its swing scaled to the supply and the comparator's
-    input capacitance taken there."""
-    own = input_capacitance(record, record["vdd"], fast)
+def at_supply(osc, record, supply):
+    """The oscillator at a supply end: swing scaled with the supply, and the
+    comparator's trip points and delays and the latch's delays taken there."""
+    ends = record.get("supply_ends", {})
+    if supply not in SUPPLIES:
+        raise RecordError(f"no block figures at {supply} V")
+    side = "low" if supply == SUPPLIES[0] else "high"
+    suffix = _supply_tag(supply)
+    names = [f"td_h_{side}_ns", f"td_l_{side}_ns", f"trip_h_{side}_mv", f"trip_l_{side}_mv",
+             f"delay_reset_{suffix}_ns", f"delay_set_{suffix}_ns"]
+    missing = [name for name in names if name not in ends]
+    if missing:
+        raise RecordError(f"model.json at {record.get('corner')}: no {', '.join(missing)}")
     return dataclasses.replace(osc,
                                swing=osc.swing * supply / record["vdd"],
-                               parasitic=osc.parasitic - own + input_capacitance(record, supply, fast))
+                               trip_high=ends[names[2]] * 1e-3,
+                               trip_low=ends[names[3]] * 1e-3,
+                               delay_high=(ends[names[0]] + ends[names[4]]) * 1e-9,
+                               delay_low=(ends[names[1]] + ends[names[5]]) * 1e-9)
 
 
 def supply_shift(sensor, reference, record, electrode_pf):
     """Reading at 1.98 V less reading at 1.62 V, in F."""
-    fast = electrode_pf < 2.6
     readings = []
     for supply in SUPPLIES:
-        trial = model.with_capacitance(at_supply(sensor, record, supply, fast), electrode_pf * 1e-12)
-        readings.append(model.reading(trial, at_supply(reference, record, supply, True)))
+        trial = at_supply(with_electrode(sensor, record, electrode_pf, supply), record, supply)
+        own = input_capacitance(record, record["vdd"], True)
+        base = dataclasses.replace(reference, parasitic=reference.parasitic - own + input_capacitance(record, supply, True))
+        readings.append(model.reading(trial, at_supply(base, record, supply)))
     return readings[1] - readings[0]
 
 
@@ -114,7 +150,7 @@ def tables(corners, figures):
              "Reading of the electrode from 2.0 to 3.2 pF, and its distance from the line through both ends (fF).", "",
              "| Electrode (pF) | " + " | ".join(f"{corner} reading | {corner} off line" for corner in CORNERS) + " |",
              "|---" * (1 + 2 * len(CORNERS)) + "|"]
-    sweeps = {corner: linearity(sensor, reference) for corner, (sensor, reference, _) in corners.items()}
+    sweeps = {corner: linearity(sensor, reference, record) for corner, (sensor, reference, record) in corners.items()}
     for index, value in enumerate(SWEEP_PF):
         cells = [f"{sweeps[c][index][1] * 1e15:.1f} | {sweeps[c][index][2] * 1e15:+.2f}" for c in CORNERS]
         lines.append(f"| {value:.1f} | " + " | ".join(cells) + " |")
@@ -145,20 +181,23 @@ def tables(corners, figures):
 # Datasheet curves
 # ----------------------------------------------------------------------------
 
-def plots(corners, spec, folder):
+def plots(corners, figures, spec, folder):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for corner, (sensor, reference, _) in corners.items():
-        sweep = linearity(sensor, reference)
-        axis.plot([value for value, _, _ in sweep], [(reading * 1e12 / value - 1) * 100 for value, reading, _ in sweep],
-                  marker="o", label=corner)
+    for corner, (sensor, reference, record) in corners.items():
+        sweep = linearity(sensor, reference, record)
+        line, = axis.plot([value for value, _, _ in sweep], [(reading * 1e12 / value - 1) * 100 for value, reading, _ in sweep],
+                          marker="o", label=f"{corner}, model")
+        if ("function", corner) in figures:
+            axis.plot([2.6], [figures[("function", corner)]], marker="x", markersize=10, linestyle="none",
+                      color=line.get_color(), label=f"{corner}, transistors")
     axis.set_xlabel("Electrode (pF)")
     axis.set_ylabel("Reading error (%)")
     axis.grid(True, alpha=0.3)
-    axis.legend()
+    axis.legend(fontsize=7, ncol=2, loc="center right")
     figure.tight_layout()
     figure.savefig(os.path.join(folder, "curve_reading.png"))
     plt.close(figure)
@@ -169,7 +208,7 @@ def plots(corners, spec, folder):
                     marker="o", label=corner)
     axis.axhline(1.0, color="gray", linestyle="--", linewidth=1)
     axis.set_xlabel("Periods of each oscillator")
-    axis.set_ylabel("Resolution at 2.0 pF (fF rms)")
+    axis.set_ylabel("Resolution at 2.0 pF (fF rms, model)")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend()
     figure.tight_layout()
@@ -214,9 +253,10 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         corners = load(options.spec)
-        text = tables(corners, transistor_figures(options.spec))
+        figures = transistor_figures(options.spec)
+        text = tables(corners, figures)
         if options.plots:
-            plots(corners, options.spec, options.plots)
+            plots(corners, figures, options.spec, options.plots)
     except RecordError as error:
         print(f"records: error: {error}", file=sys.stderr)
         return 2
