@@ -8,7 +8,7 @@ CONFIG  := signoff/tinycapratio.toml
 CORNER  ?= tt
 JOBS    ?= 1
 
-.PHONY: all sim test pytest cases layout signoff cost bench review coupling pulling lock mode-change taps timestep beat crossings temperature clean
+.PHONY: all sim test pytest cases layout flow signoff cost bench review coupling pulling lock mode-change taps timestep beat crossings temperature clean
 
 all: test
 
@@ -55,6 +55,15 @@ cost:
 # The matched core's GDS in build/gds and its picture in doc.
 layout:
 	$(PYTHON) layout/tcr_core.py
+
+# ----------------------------------------------------------------------------
+# Counter flow
+# ----------------------------------------------------------------------------
+# Stock ORFS on sky130hd into build/flow, slow and fast corner timing, then
+# the routed picture in doc
+flow:
+	flow/run.sh
+	$(PYTHON) flow/layout_image.py
 
 # ----------------------------------------------------------------------------
 # Design review runs

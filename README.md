@@ -76,8 +76,9 @@ shift and 0.16% on the test step).
 
 ## 3 Use
 
-The project needs ngspice, KLayout's Python module, Magic and Netgen, the
-SKY130 kit under $PDK_ROOT, Python 3 with pytest, and the sign-off command
+The project needs ngspice, KLayout's Python module, Magic and Netgen,
+OpenROAD-flow-scripts under $FLOW_HOME for the counter, the SKY130 kit under
+$PDK_ROOT, Python 3 with pytest, and the sign-off command
 `signoff`, which is installed on the design machines and is the project's
 sign-off. Only a last line of SIGNOFF PASS from `signoff run` is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list
@@ -96,6 +97,7 @@ The make targets are listed in the table below.
 | make review | the design review runs at tt: coupling, pulling, lock, mode change, taps, timestep and beat |
 | make crossings | the block benches of review/crossings.toml at tt and at each crossing corner, collected in build/crossings/table.md |
 | make temperature | the comparator, latch and supply benches at ss, 70 C and ff, 0 C (review/temperature.toml); it fails while the supply row is missed at ss, 70 C |
+| make flow | the counter through the stock OpenROAD flow on sky130hd into build/flow, its violations and its slow and fast corner slacks, and doc/tcr_counter_layout.png |
 | make step-options | the test step designs, the capacitor survey and the MIM corner factor at tt, ss_cold and ff_hot |
 
 CI runs `.ci/run`, which installs pytest and calls `make test`.
@@ -106,5 +108,6 @@ doc/cost.rst gives the CPU time of every deck.
 doc/design_review.rst holds the design review table and the results of the
 review runs, doc/failures.rst the design failures met on the way, each
 with its cause and fix, doc/crossings.rst the block benches at the
-crossing corners, and doc/cost.rst the CPU time of each deck.
-doc/tcr_core_layout.png shows the drawn core.
+crossing corners, doc/cost.rst the CPU time of each deck, and doc/flow.rst
+the counter's place and route and its timing. doc/tcr_core_layout.png shows
+the drawn core and doc/tcr_counter_layout.png the routed counter.
