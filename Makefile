@@ -8,7 +8,7 @@ CONFIG  := signoff/tinycapratio.toml
 CORNER  ?= tt
 JOBS    ?= 1
 
-.PHONY: all sim test pytest cases layout signoff cost records plots bench counter reset counter-fault review coupling pulling lock mode-change taps timestep beat crossings temperature clean
+.PHONY: all sim test pytest cases layout flow signoff cost records plots bench counter reset counter-fault review coupling pulling lock mode-change taps timestep beat crossings temperature clean
 
 all: test
 
@@ -81,6 +81,15 @@ plots:
 # The matched core's GDS in build/gds and its picture in doc.
 layout:
 	$(PYTHON) layout/tcr_core.py
+
+# ----------------------------------------------------------------------------
+# Counter flow
+# ----------------------------------------------------------------------------
+# Stock ORFS on sky130hd into build/flow, slow and fast corner timing, then
+# the routed picture in doc
+flow:
+	flow/run.sh
+	$(PYTHON) flow/layout_image.py
 
 # ----------------------------------------------------------------------------
 # Design review runs

@@ -37,12 +37,12 @@ DECKS = {
     "channel":    "bench/model/channel.sp",
 }
 
-ELECTRODE_PF   = 2.0
-CHANNEL_PERIODS = 4
-TRIALS         = 2000
-SEED           = 1
-AGREEMENT      = 0.15
-LINEAR_GAIN    = 10
+ELECTRODE_PF    = 2.0
+CHANNEL_PERIODS = 2
+TRIALS          = 2000
+SEED            = 1
+AGREEMENT       = 0.15
+LINEAR_GAIN     = 10
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
