@@ -12,7 +12,7 @@ import sys
 from tinycapratio.cost import LINE, PREFIX
 from tinycapratio.ratio import read_waveform, rising_edges
 
-RUNS = ["reference", "signoff", "step_2ns", "reltol", "chgtol"]
+RUNS = ["reference", "signoff", "step_2ns", "reltol", "chgtol", "bypass", "gear"]
 
 
 def analysis_times(log_path):

@@ -13,6 +13,8 @@ tinycapratio timestep: edge placement against the simulator's step and tolerance
 *   step_2ns   1e-4    1e-14   2 ns
 *   reltol     2e-4    1e-14   1 ns
 *   chgtol     1e-4    1e-13   1 ns
+*   bypass     1e-4    1e-14   1 ns, device bypass
+*   gear       1e-4    1e-14   1 ns, Gear integration
 
 .include ../bench/fixture.sp
 .param celec=2.6p t_en=1n
@@ -51,5 +53,17 @@ option reltol=1e-4 chgtol=1e-13
 tran 0.5n 3u 0 1n
 rusage time
 wrdata chgtol.txt v(osc_s) v(osc_r)
+
+reset
+option reltol=1e-4 bypass=1
+tran 0.5n 3u 0 1n
+rusage time
+wrdata bypass.txt v(osc_s) v(osc_r)
+
+reset
+option reltol=1e-4 method=gear
+tran 0.5n 3u 0 1n
+rusage time
+wrdata gear.txt v(osc_s) v(osc_r)
 .endc
 .end
