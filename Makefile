@@ -8,20 +8,20 @@ CONFIG  := signoff/tinycapratio.toml
 CORNER  ?= tt
 JOBS    ?= 1
 
-.PHONY: all sim test pytest cases layout signoff cost bench review coupling pulling lock mode-change taps timestep beat crossings temperature clean
+.PHONY: all sim test pytest cases layout cosim signoff cost bench review coupling pulling lock mode-change taps timestep beat conversion crossings temperature clean
 
 all: test
 
 # ----------------------------------------------------------------------------
 # Main job
 # ----------------------------------------------------------------------------
-# The channel reads a 2.6 pF electrode at tt and prints both periods, the
-# ratio and the reading in fF.
-sim: layout
+# The channel and counter read a 2.6 pF electrode at tt and print both
+# words, both periods, the ratio and the reading.
+sim: layout cosim
 	$(SIGNOFF) sim $(CONFIG) function --corner $(CORNER)
 
 # One bench at one corner, e.g. make bench BENCH=gain CORNER=ss_cold
-bench: layout
+bench: layout cosim
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
@@ -34,13 +34,13 @@ cases:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout cosim
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-test: cases pytest signoff cost
+test: cases pytest cosim signoff cost
 
 # CPU time of every deck of the last sign-off runs, from their run logs
 NAMES := $(basename $(notdir $(filter-out %.limits.toml,$(CONFIGS))))
@@ -55,6 +55,22 @@ cost:
 # The matched core's GDS in build/gds and its picture in doc.
 layout:
 	$(PYTHON) layout/tcr_core.py
+
+# ----------------------------------------------------------------------------
+# Counter for co-simulation
+# ----------------------------------------------------------------------------
+# The counter in its bench wrapper, compiled by Icarus for d_cosim at each
+# period count that a deck runs (17 in the function deck, 128 in the full
+# conversion). A deck names its file as $ROOT/build/cosim/counter_N.vvp.
+IVERILOG     ?= iverilog
+COSIM_SOURCE := bench/counter_cosim.sv rtl/tcr_counter.sv
+COSIM_COUNTS := 17 128
+
+cosim: $(foreach count,$(COSIM_COUNTS),build/cosim/counter_$(count).vvp)
+
+build/cosim/counter_%.vvp: $(COSIM_SOURCE)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s counter_cosim -P counter_cosim.PERIODS=$* -o $@ $(COSIM_SOURCE)
 
 # ----------------------------------------------------------------------------
 # Design review runs
@@ -82,6 +98,12 @@ timestep: layout
 
 beat: layout
 	$(SIGNOFF) sim review/review.toml beat --corner $(CORNER)
+
+# Full 128-period conversion of the channel and counter, 15 to 25 minutes,
+# then the CPU time of its transient
+conversion: layout cosim
+	$(SIGNOFF) sim review/review.toml conversion --corner $(CORNER) --out build/conversion/$(CORNER)
+	@grep -h "Total analysis time" build/conversion/$(CORNER)/spec/conversion/$(CORNER)/run.log
 
 # ----------------------------------------------------------------------------
 # Crossing corners

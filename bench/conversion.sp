@@ -1,0 +1,50 @@
+tinycapratio conversion: full 128-period conversion of a 2.6 pF electrode
+* ----------------------------------------------------------------------------
+* conversion.sp  channel and counter over one full conversion
+* ----------------------------------------------------------------------------
+* The counter's last edge read is the sensor's 131st, about 130.05
+* periods after en, and the stop leaves one more worst period after it
+* (as in function.sp). About 60 us at tt.
+
+.include fixture_channel.sp
+.include counter_bridges.sp
+.param celec=2.6p periods=128 t_en=5n
+.param period_worst={2 * (celec + 150f) * 0.22 * vsup / 5u * 1.03}
+.csparam stop_time={t_en + (periods + 4.3) * period_worst}
+.csparam expected={celec}
+Vsupply supply 0 DC {vsup}
+
+* Output delay longer than the maximum step, as in function.sp
+.model counter d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/counter_128.vvp" "+periods=128"] delay=1.5n
+
+.control
+set num_threads=1
+set xtrtol=7
+save v(ready)
++ v(count_s13) v(count_s12) v(count_s11) v(count_s10) v(count_s9) v(count_s8) v(count_s7)
++ v(count_s6) v(count_s5) v(count_s4) v(count_s3) v(count_s2) v(count_s1) v(count_s0)
++ v(count_r13) v(count_r12) v(count_r11) v(count_r10) v(count_r9) v(count_r8) v(count_r7)
++ v(count_r6) v(count_r5) v(count_r4) v(count_r3) v(count_r2) v(count_r1) v(count_r0)
+tran 0.5n $&stop_time 0 1n
+rusage time
+
+* Words at the stop
+let last = length(time) - 1
+if v(ready)[last] lt 0.5
+  echo Error: the counter gave no clean done before the stop at $&stop_time s, so there is no reading
+else
+  let count_s = 0
+  let count_r = 0
+  let weight = 1
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13
+    let count_s = count_s + weight * (v(count_s$bit)[last] gt 0.5)
+    let count_r = count_r + weight * (v(count_r$bit)[last] gt 0.5)
+    let weight = weight * 2
+  end
+  let count_ratio = count_s / count_r
+  let count_reading_ff = count_ratio * 2000
+  let reading_error_pct = (count_ratio * 2e-12 / expected - 1) * 100
+  print count_s count_r count_ratio count_reading_ff reading_error_pct
+end
+.endc
+.end
