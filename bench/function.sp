@@ -31,35 +31,41 @@ set num_threads=1
 * XSPICE devices would cut trtol from 7 to 1, which nearly doubles the
 * time points. xtrtol keeps the setting that the timestep review checked.
 set xtrtol=7
-save v(osc_s) v(osc_r) v(ready)
-+ v(count_s13) v(count_s12) v(count_s11) v(count_s10) v(count_s9) v(count_s8) v(count_s7)
-+ v(count_s6) v(count_s5) v(count_s4) v(count_s3) v(count_s2) v(count_s1) v(count_s0)
-+ v(count_r13) v(count_r12) v(count_r11) v(count_r10) v(count_r9) v(count_r8) v(count_r7)
-+ v(count_r6) v(count_r5) v(count_r4) v(count_r3) v(count_r2) v(count_r1) v(count_r0)
+save v(osc_s) v(osc_r)
 tran 0.5n $&stop_time 0 1n
 rusage time
 
-* Words at the stop
-let last = length(time) - 1
-if v(ready)[last] lt 0.5
-  echo Error: the counter gave no clean done before the stop at $&stop_time s, so there is no reading
+* Words at the stop, from the last event on each digital node
+let ready = ready_d[length(ready_d) - 1]
+if ready ne 1
+  echo Error: the counter gave no clean done before the stop at $&stop_time s and there is no reading
 else
   let count_s = 0
   let count_r = 0
+  let unknown = 0
   let weight = 1
   foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13
-    let count_s = count_s + weight * (v(count_s$bit)[last] gt 0.5)
-    let count_r = count_r + weight * (v(count_r$bit)[last] gt 0.5)
+    let node_s = cs$bit
+    let node_r = cr$bit
+    let bit_s = node_s[length(node_s) - 1]
+    let bit_r = node_r[length(node_r) - 1]
+    let count_s = count_s + weight * bit_s
+    let count_r = count_r + weight * bit_r
+    let unknown = unknown + (bit_s ne 0) * (bit_s ne 1) + (bit_r ne 0) * (bit_r ne 1)
     let weight = weight * 2
   end
-  let count_ratio = count_s / count_r
-  let count_reading_ff = count_ratio * 2000
-  let reading_error_pct = (count_ratio * 2e-12 / expected - 1) * 100
-  print count_s count_r count_ratio count_reading_ff reading_error_pct
+  if unknown ne 0
+    echo Error: $&unknown bits of the words are unknown at the stop
+  else
+    let count_ratio = count_s / count_r
+    let count_reading_ff = count_ratio * 2000
+    let reading_error_pct = (count_ratio * 2e-12 / expected - 1) * 100
+    print count_s count_r count_ratio count_reading_ff reading_error_pct
 
-  set wr_singlescale
-  set wr_vecnames
-  wrdata osc.txt v(osc_s) v(osc_r)
+    set wr_singlescale
+    set wr_vecnames
+    wrdata osc.txt v(osc_s) v(osc_r)
+  end
 end
 .endc
 .end

@@ -31,7 +31,7 @@ extracted netlist.
    [tcr_latch s]--up/dn, sel--+    v                     |
      | osc_s                  [tcr_latch r]--up/dn, sel--+
      v                             | osc_r
-   counter (later)  <--------------+           en --> both latches
+   tcr_counter      <--------------+           en --> both latches
 ```
 
 ## 2 Results
@@ -76,7 +76,8 @@ shift and 0.16% on the test step).
 
 ## 3 Use
 
-The project needs ngspice, KLayout's Python module, Magic and Netgen, the
+The project needs ngspice, Icarus Verilog with its libvvp library (which
+ngspice's d_cosim loads), KLayout's Python module, Magic and Netgen, the
 SKY130 kit under $PDK_ROOT, Python 3 with pytest, and the sign-off command
 `signoff`, which is installed on the design machines and is the project's
 sign-off. Only a last line of SIGNOFF PASS from `signoff run` is signed
@@ -89,7 +90,8 @@ The make targets are listed in the table below.
 | Target | What it does |
 |---|---|
 | make layout | draws tcr_core into build/gds/tcr_core.gds and doc/tcr_core_layout.png |
-| make sim | channel reading a 2.6 pF electrode at tt; prints both periods, the ratio and the reading in fF |
+| make sim | channel and counter reading a 2.6 pF electrode at tt; prints both words, the reading error, both periods and the settling shift |
+| make cosim | compiles the counter in its bench wrapper (bench/counter_cosim.sv) with Icarus into build/cosim, one file for each period count that a deck runs |
 | make bench BENCH=gain CORNER=ss_cold | one bench at one corner |
 | make test | regenerates the test cases, runs pytest, then `signoff run` on each configuration in signoff/, then make cost |
 | make cost | the CPU time of every deck of the last sign-off runs, read from their run logs |
@@ -97,6 +99,7 @@ The make targets are listed in the table below.
 | make crossings | the block benches of review/crossings.toml at tt and at each crossing corner, collected in build/crossings/table.md |
 | make temperature | the comparator, latch and supply benches at ss, 70 C and ff, 0 C (review/temperature.toml); it fails while the supply row is missed at ss, 70 C |
 | make step-options | the test step designs, the capacitor survey and the MIM corner factor at tt, ss_cold and ff_hot |
+| make conversion | one full 128-period conversion of the channel and counter at tt (review/review.toml, about 20 minutes); prints both words, the reading and the CPU time |
 
 CI runs `.ci/run`, which installs pytest and calls `make test`.
 doc/cost.rst gives the CPU time of every deck.
