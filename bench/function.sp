@@ -28,8 +28,8 @@ Vsupply supply 0 DC {vsup}
 .control
 set num_threads=1
 
-* XSPICE devices would cut trtol from 7 to 1, which nearly doubles the
-* time points. xtrtol keeps the setting that the timestep review checked.
+* XSPICE devices would cut trtol from 7 to 1 and so tighten the step
+* control. xtrtol keeps the setting that the timestep review checked.
 set xtrtol=7
 save v(osc_s) v(osc_r)
 tran 0.5n $&stop_time 0 1n

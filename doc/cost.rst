@@ -169,3 +169,47 @@ current decks end sooner. The next cuts would have to come from the
 circuits: fewer cascaded stages in the comparator's select and precharge
 chain and in the latch's blanking, whose bursts take about a third of the
 points of a switchover.
+
+5 Function deck with the counter
+--------------------------------
+
+The function deck runs the counter (rtl/tcr_counter.sv) in Icarus through
+ngspice's d_cosim, between the channel's outputs and its control pins. The
+bench wrapper (bench/counter_cosim.sv) makes the 100 MHz clock, the reset
+and the start pulse inside Icarus, so ngspice never takes a time point for
+a clock edge. An analog clock behind a bridge, or an XSPICE digital clock,
+would put two edges a cycle, about 1,900 over the run, into the transient.
+The wrapper holds both words at zero until a clean done, so they change
+once, and the deck reads them from their digital nodes without bridges.
+Two settings keep the transient as it was without the counter. The deck
+sets xtrtol = 7, because ngspice cuts trtol from 7 to 1 in any circuit
+with XSPICE devices. The counter's output delay is 1.5 ns, longer than the
+1 ns maximum step, because a shorter delay lets the counter's done cut back
+a step that ngspice may then shorten again, and Icarus then stops the run
+with a time reversal error.
+
+The table below compares the deck before the counter (commit 7812a34) with
+the deck that runs it (commit ad0df17). Both ran at tt at the same time,
+each with `signoff sim signoff/tinycapratio.toml function --corner tt` in
+its own working tree, beside the full conversion run and other simulations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Time points
+     - CPU (s)
+   * - channel alone, stop at 20.3 worst periods
+     - 20,862
+     - 244.9
+   * - channel and counter, stop at 21.3 worst periods
+     - 20,798
+     - 248.6
+
+The counter adds 1.5% of CPU. The deck still misses the 60 s budget,
+because its cost is the channel's own, about 17 s of CPU
+a microsecond on a lightly loaded machine (158 s for the 9.1 us of the
+deck before the counter at tt, in an earlier run of the same commit).
+The counter must keep en high up to the sensor's 20th rising edge, which
+the second settling window needs, so its window is 17 periods, and the run
+cannot be shorter than the windows of the function_settling row.
