@@ -213,3 +213,19 @@ deck before the counter at tt, in an earlier run of the same commit).
 The counter must keep en high up to the sensor's 20th rising edge, which
 the second settling window needs, so its window is 17 periods, and the run
 cannot be shorter than the windows of the function_settling row.
+
+A full 128-period conversion (`make conversion`, bench/conversion.sp at
+tt, commit ad0df17) took 1,184 s of CPU beside the runs above. Its words
+are given in the table below with the reading that they make.
+
+.. list-table::
+   :header-rows: 1
+
+   * - count_s
+     - count_r
+     - Reading (fF)
+     - Error against 2.6 pF (%)
+   * - 5478
+     - 4273
+     - 2564.0
+     - -1.38
