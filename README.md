@@ -31,7 +31,7 @@ extracted netlist.
    [tcr_latch s]--up/dn, sel--+    v                     |
      | osc_s                  [tcr_latch r]--up/dn, sel--+
      v                             | osc_r
-   counter (later)  <--------------+           en --> both latches
+   tcr_counter      <--------------+           en --> both latches
 ```
 
 ## 2 Results
@@ -81,10 +81,10 @@ shift and 0.16% on the test step).
 
 ## 3 Use
 
-The project needs ngspice, Icarus Verilog (12 or 13), KLayout's Python
-module, Magic and Netgen, OpenROAD-flow-scripts under $FLOW_HOME for the
-counter, the SKY130 kit under $PDK_ROOT, Python 3 with numpy and pytest,
-and the sign-off command
+The project needs ngspice, Icarus Verilog with its libvvp library (which
+ngspice's d_cosim loads), KLayout's Python module, Magic and Netgen,
+OpenROAD-flow-scripts under $FLOW_HOME for the counter, the SKY130 kit
+under $PDK_ROOT, Python 3 with numpy and pytest, and the sign-off command
 `signoff`, which is installed on the design machines and is the project's
 sign-off. Only a last line of SIGNOFF PASS from `signoff run` is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list
@@ -96,7 +96,8 @@ The make targets are listed in the table below.
 | Target | What it does |
 |---|---|
 | make layout | draws tcr_core into build/gds/tcr_core.gds and doc/tcr_core_layout.png |
-| make sim | channel reading a 2.6 pF electrode at tt; prints both periods, the ratio and the reading in fF |
+| make sim | channel and counter reading a 2.6 pF electrode at tt; prints both words, the reading error, both periods and the settling shift |
+| make cosim | compiles the counter in its bench wrapper (bench/counter_cosim.sv) with Icarus into build/cosim, one file for each period count that a deck runs |
 | make bench BENCH=gain CORNER=ss_cold | one bench at one corner |
 | make counter | the counter's self-checking testbench in Icarus (bench/counter), printing its failed checks |
 | make reset | the counter's reset test in Icarus, printing the output bits left unknown after reset |
@@ -108,6 +109,7 @@ The make targets are listed in the table below.
 | make temperature | the comparator, latch and supply benches at ss, 70 C and ff, 0 C (review/temperature.toml); it fails while the supply row is missed at ss, 70 C |
 | make flow | the counter through the stock OpenROAD flow on sky130hd into build/flow, its violations and its slow and fast corner slacks, and doc/tcr_counter_layout.png |
 | make step-options | the test step designs, the capacitor survey and the MIM corner factor at tt, ss_cold and ff_hot |
+| make conversion | one full 128-period conversion of the channel and counter at tt (review/review.toml, about 20 minutes); prints both words, the reading and the CPU time |
 
 CI runs `.ci/run`, which installs pytest and numpy and calls `make test`.
 doc/cost.rst gives the CPU time of every deck.
