@@ -19,7 +19,7 @@ Each channel transient keeps reltol = 1e-4 and a 1 ns maximum step. The
 timestep review run (review/timestep.sp, `make timestep` at tt) reads the
 2.6 pF channel for 3 us at each setting below and compares every rising
 edge with a run at reltol = 1e-5 and a 0.25 ns maximum step. The table
-below gives its figures, from a run of commit b817a0e with two other
+below gives its figures, from a run of commit 40fdabb with other
 simulations on the machine.
 
 .. list-table::
@@ -30,33 +30,40 @@ simulations on the machine.
      - CPU (s)
      - Largest edge error (ns)
    * - reltol 1e-5, 0.25 ns (reference)
-     - 20,477
-     - 144.2
+     - 20,068
+     - 114.7
      - 0
    * - reltol 1e-4, 1 ns (sign-off)
-     - 6,612
-     - 50.9
-     - 0.036
+     - 6,399
+     - 42.6
+     - 0.039
    * - reltol 1e-4, 2 ns
-     - 5,258
-     - 63.8
-     - 2.304
+     - 5,117
+     - 39.6
+     - 0.150
    * - reltol 2e-4, 1 ns
-     - 5,140
-     - 49.8
-     - 0.441
+     - 5,035
+     - 38.2
+     - 0.410
    * - reltol 1e-4, chgtol 1e-13, 1 ns
-     - 5,561
-     - 52.0
-     - 0.174
+     - 5,401
+     - 45.5
+     - 0.106
+   * - reltol 1e-4, 1 ns, device bypass
+     - 37,089
+     - 195.1
+     - 3.896
+   * - reltol 1e-4, 1 ns, Gear integration
+     - 8,445
+     - 63.8
+     - 0.032
 
-Only the sign-off setting keeps every edge within 0.05 ns. A longer
-maximum step saves points on the ramps but misplaces single switchovers by
-nanoseconds, and a looser tolerance saves no CPU, because rejected steps
-make up the difference. About two thirds of the time points fall in the
-switchovers, about 135 a switchover in bursts at the decision, at the end
-of the reference precharge and at the re-arming of the latch (a probe of
-the function deck's time points made by hand, not kept).
+Only the sign-off setting and Gear integration keep every edge within
+0.05 ns, and Gear takes 50% more CPU. A longer maximum step or a looser
+tolerance saves 7 to 10% of the CPU and misplaces single switchovers by
+0.1 to 0.4 ns. Device bypass takes almost six times the points and places
+edges 3.9 ns late. No simulator setting therefore cuts the cost, which
+follows the channel's devices and the time points of its switchovers.
 
 3 Cost of each deck
 -------------------
@@ -64,9 +71,11 @@ the function deck's time points made by hand, not kept).
 The table below gives the analysis time of each deck of
 `signoff run signoff/tinycapratio.toml` and `signoff run signoff/core.toml`
 at each corner, printed by `make cost` at the end of the CI run (.ci/run,
-make test) on a clean clone of commit 46a8a40 on 2026-12-21, which took
-14.5 min on 8 cores. The offset deck's row sums its 20 seeds, and the
-headroom row under a fault is the planted fault's rerun.
+make test) on a clean clone of commit 3cb5265 on 2026-12-21, which took
+19.7 min on 8 cores. The offset deck's row sums its 20 seeds, and a row
+under a fault is the planted fault's rerun. A command bench counts the
+decks that it runs (model) or the CPU time of its tools (Icarus for counter
+and reset, OpenROAD for flow).
 
 .. list-table::
    :header-rows: 1
@@ -81,94 +90,121 @@ headroom row under a fault is the planted fault's rerun.
      - 0
      - 0
      - 0.0
+   * - counter
+     - 12
+     -
+     -
+     - 0.2
    * - current
-     - 36
+     - 57
      -
      -
-     - 0.6
+     - 0.9
+   * - flow
+     - 331
+     -
+     -
+     - 5.5
    * - function
-     - 191
-     - 169
-     - 221
-     - 9.7
+     - 237
+     - 214
+     - 282
+     - 12.2
    * - gain
-     - 164
-     - 165
-     - 183
-     - 8.5
+     - 174
+     - 172
+     - 194
+     - 9.0
    * - headroom
      -
      - 0
      -
      - 0.0
+   * - model
+     - 109
+     - 91
+     - 118
+     - 5.3
    * - offset
-     - 583
+     - 732
      -
      -
-     - 9.7
+     - 12.2
+   * - reset
+     - 0
+     -
+     -
+     - 0.0
    * - ripple
-     - 377
-     - 383
-     - 432
-     - 19.9
+     - 422
+     - 442
+     - 442
+     - 21.8
    * - startup
-     - 95
-     - 82
-     - 114
-     - 4.9
+     - 125
+     - 100
+     - 151
+     - 6.3
    * - step
-     - 300
-     - 306
-     - 336
-     - 15.7
+     - 365
+     - 343
+     - 390
+     - 18.3
    * - supply
-     - 211
-     - 213
-     - 235
-     - 11.0
+     - 247
+     - 243
+     - 295
+     - 13.1
    * - headroom, fault comp_bias_diode_narrow
      -
      - 0
      -
      - 0.0
+   * - model, fault comp_pair_narrow
+     - 59
+     - 58
+     - 82
+     - 3.3
+   * - counter, fault counter_window_short
+     - 8
+     -
+     -
+     - 0.1
    * - all decks
      -
      -
      -
-     - 79.9
-
+     - 108.2
 
 4 Against the budget
 --------------------
 
 The budget is 100 core-minutes for every configuration's `signoff run`
-together, and 60 s for the function deck at tt. The decks took 79.9
-core-minutes in the run above. A second CI run, on commit b4f0e96 with the
-same decks and the same figures, read 103.7 core-minutes, with every deck
-25 to 30% slower, so the machine's speed moves by that much from one run
-to the next. The first budget is therefore met in one run and missed by
-4% in the other, and it is not met with margin. The function deck took
-191 s at tt (228 s in the second run), so the second budget is missed. It
-must run 18 periods of a 2.6 pF node to read its two windows, about 9.1 us
-at tt, and the channel costs about 20 s of CPU a microsecond, because each
-switchover is a chain of fast edges through about 340 MOSFETs.
+together, and 60 s for the function deck at tt. The run above took 108.2
+core-minutes, so the first budget is missed by 8%, and the function deck
+took 237 s at tt, so the second is missed by a factor of four.
 
-The previous record of 217 core-minutes timed each run folder from its
-first to its last file. The same measure, taken by hand on the run
-folders of the CI run above, gives 81.4 core-minutes, close to its
-analysis time, so the method does not explain the fall. That earlier CI run read the function deck at
-tt as 512 s, against 209 s of CPU for the same deck run alone on a later
-commit with the same circuits (`make sim` on 1e66a2a, timed by hand), so
-it was slowed by other load on the machine, which was not recorded. Part
-of the fall is that load, and part is the cuts below.
+Three things set the figure. The channel decks themselves took 93.8
+core-minutes. The model bench (5.3), its planted fault (3.3), the counter's
+flow (5.5) and its two Icarus benches (0.3) came with the model and the
+counter. The sign-off command runs eight simulations at once on the 8-core
+machine, and each runs slower beside the others: the model bench took 109,
+91 and 118 s at the three corners in the main part of the run, and 59, 58
+and 82 s when it ran again under its planted fault, which only changes the
+comparator's input pair, with fewer runs beside it. An earlier CI run
+(commit 46a8a40) read 79.9 core-minutes for the same channel decks, which
+took 6 to 50% longer in this run (the function deck also runs the counter
+and one more period now). On a 2-core machine, with two runs at a time,
+the figure would be expected to fall, but that was not measured.
 
-What was cut is listed in doc/failures.rst item 7. The offset deck now
-reads one period after the start-up period, because mismatch is static
-and the transient has no noise, which halves its cost. The start-up and
-current decks end sooner. The next cuts would have to come from the
-circuits: fewer cascaded stages in the comparator's select and precharge
-chain and in the latch's blanking, whose bursts take about a third of the
-points of a switchover.
+The function deck must run the 20 periods of a 2.6 pF node that its two
+settling windows need, about 9.1 us at tt, and the channel costs about
+17 s of CPU a microsecond with the machine lightly loaded, because each
+switchover is a chain of fast edges through about 340 MOSFETs. Section 2
+shows that no simulator setting removes that cost. The remaining cuts
+would have to come from the circuits: fewer devices and fewer cascaded
+stages in the comparator's select and precharge chain and in the latch's
+blanking.
 
 5 Function deck with the counter
 --------------------------------

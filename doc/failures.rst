@@ -125,7 +125,13 @@ step misplaces single edges by 2.3 ns and reltol = 2e-4 by 0.44 ns, for
 no saving in CPU (`make timestep`). The sign-off runs took 79.9 and
 103.7 core-minutes of analysis time in two CI runs of the same decks,
 against a budget of 100, and the function deck 191 and 228 s at tt against
-60 s (doc/cost.rst).
+60 s (doc/cost.rst). The timestep review then tried device bypass and Gear
+integration as well: bypass misplaces edges by 3.9 ns with six times the
+points, and Gear keeps the edges but takes 50% more CPU. The model, the
+counter's flow and its benches then added 14.4 core-minutes, and the CI
+run of commit 3cb5265 read 108.2 core-minutes and 237 s for the function
+deck at tt. Both budgets stay missed. Meeting them needs a leaner channel
+netlist, which would move every tuned row, so it was not attempted.
 
 8 Supply shift at 3.2 pF, second and third attempts
 ---------------------------------------------------

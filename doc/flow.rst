@@ -91,12 +91,14 @@ bound is the max delay, which keeps both inputs short and alike.
 4 Results
 ---------
 
-The figures below come from flow/run.sh, run alone by `signoff sim
-signoff/tinycapratio.toml flow --corner tt` and again by `make flow`, with
-the same layout in both. Violations are the router's remaining DRC errors
-plus the nets that fail the antenna check. The script reads them from the
-route log, the DRC report and the route metrics, and fails when these
-disagree or one is missing.
+The figures below come from flow/run.sh, run as the command bench flow by
+the `signoff run signoff/tinycapratio.toml` of the CI run (.ci/run, make
+test) on a clean clone of commit 3cb5265. The flow routes with two
+threads, and its layout differs slightly from run to run: an earlier run
+of the same script read 0.564 ns of setup slack and 461 cells. Violations
+are the router's remaining DRC errors plus the nets that fail the antenna
+check. The script reads them from the route log, the DRC report and the
+route metrics, and fails when these disagree or one is missing.
 
 .. list-table::
    :header-rows: 1
@@ -108,32 +110,29 @@ disagree or one is missing.
      - 0
      - 0
    * - Setup slack, slow corner (ns)
-     - 0.564
+     - 0.619
      - at least 0
    * - Hold slack, fast corner (ns)
      - 0.159
      - at least 0
-   * - Cells after synthesis
-     - 397 (78 flip-flops)
-     -
-   * - Cells after routing, taps excluded
-     - 461, and 133 taps
+   * - Cells after routing, taps and fill excluded
+     - 453, and 136 taps
      -
    * - Core area (um2)
-     - 9,864 (52.6% used)
+     - 10,277 (50.4% used)
      -
    * - Die (um)
-     - 105.35 x 105.35
+     - 106.6 x 106.6
      -
 
-The slow corner's worst path runs from the watchdog's low bit through its
-15-bit carry chain to timeout, and on into the data input of a count
-register, which timeout sets to full scale. The fast corner's worst path
-joins the first two flops of a synchronizer (sync[0] to sync[1]), and the
-removal check of rst_n follows with 0.244 ns.
+In the CI run the slow corner's worst path runs from the watchdog's low bit
+through its 15-bit carry chain to timeout, and on into the overflow flop.
+The fast corner's worst path joins the first two flops of a synchronizer
+(sync[0] to sync[1]), and the removal check of rst_n follows with
+0.230 ns.
 
 The cost of the flow is given in the table below. The machine was shared
-with other simulations in both runs, so the figures vary by about a third
+with other simulations in every run, so the figures vary by about a third
 between runs.
 
 .. list-table::
@@ -148,6 +147,9 @@ between runs.
    * - make flow
      - 300
      - 392
+   * - flow/run.sh in the CI run of commit 3cb5265
+     - 237
+     - 331
 
 About two thirds of the time is routing: pin access takes about 30 s of
 wall time in each of global and detailed routing, and the detailed router

@@ -1,0 +1,464 @@
+tinycapratio datasheet
+======================
+
+1 Description
+-------------
+
+tinycapratio is a capacitance-to-ratio readout macro for a label-free DNA
+hybridization array. It reads one grounded interdigitated electrode of 2.0
+to 3.2 pF as the period ratio of two relaxation oscillators on SKY130 1.8 V
+devices, and runs from 1.62 to 1.98 V and 0 to 70 C. The sensor oscillator
+ramps the electrode and the reference oscillator ramps an on-chip 2.0 pF
+cap_mim_m3_1. Both take 5 uA from one bench bias and compare against one
+threshold pair at 0.46 VDD and 0.68 VDD, so swing, current and supply cancel
+in the ratio to first order. A SystemVerilog reciprocal counter synchronizes
+both oscillators to a 100 MHz clock and counts it over 128 periods of each
+into two 14-bit words. The host forms the reading
+
+    C_s = (count_s / count_r) x 2.0 pF
+
+and corrects offset and gain against the on-chip test capacitors.
+
+2 Block diagram
+---------------
+
+The channel is one SPICE netlist of six hand-written leaf blocks, and the
+counter is one SystemVerilog module.
+
+::
+
+                 vbp vbpc vbn vbnc                          elec (electrode pad)
+   ibias -->[tcr_bias]------------------->[   tcr_core   ]<------
+                 | vbcmp                   | sources, sinks,
+                 |               vhold --->| steering, force/sense,
+   [tcr_ladder]--+--------------------+    | 2.0 pF ref, test, step
+     | vh_s vl_s ph_s pl_s            |    +---------------------+
+     |                  vh_r vl_r ph_r pl_r     sense_s  ^       sense_r
+     v                                v            |     | up/dn    |
+   [tcr_comp s]<---------------- sense_s           |     |          |
+     | cmp_s                    [tcr_comp r]<-------------------- sense_r
+     v                             | cmp_r               |
+   [tcr_latch s]--up/dn, sel--+    v                     |
+     | osc_s                  [tcr_latch r]--up/dn, sel--+
+     v                             | osc_r
+   [tcr_counter] <-----------------+     en, tsel, tstep --> channel
+     | count_s, count_r, done, overflow, step
+     v
+   host
+
+3 Pins
+------
+
+The channel's pins are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V, shared with the array's digital counters
+   * - ibias
+     - in
+     - 5 uA bias current from the host
+   * - elec
+     - in/out
+     - electrode pad, 2.0 to 3.2 pF to ground
+   * - en
+     - in
+     - oscillator enable from the counter; low holds both nodes at vss
+   * - tsel, tstep
+     - in
+     - test mode: 2.0 pF test MIM in place of the electrode, then the 0.2 pF step
+   * - osc_s, osc_r
+     - out
+     - sensor and reference oscillator outputs, high while charging
+
+The counter's ports are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk
+     - in
+     - 1
+     - 100 MHz count clock from the host
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - start
+     - in
+     - 1
+     - starts one conversion, sampled on clk while en is low
+   * - test
+     - in
+     - 1
+     - test mode for the conversions that it starts
+   * - osc_s, osc_r
+     - in
+     - 1
+     - oscillator outputs, asynchronous to clk
+   * - count_s, count_r
+     - out
+     - 14
+     - clk cycles over 128 periods of each oscillator
+   * - done, overflow, step
+     - out
+     - 1
+     - words valid, a word saturated or the watchdog ended the conversion, the step MIM was in
+   * - tsel, tstep, en
+     - out
+     - 1
+     - test switches and oscillator enable to the channel
+
+4 Electrical characteristics
+----------------------------
+
+The table below gives every row of the specification at each corner, from
+the `signoff run signoff/tinycapratio.toml` of the CI run (.ci/run, make
+test) on a clean clone of commit 3cb5265 on 2026-12-21, which ended SIGNOFF
+OPEN. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and
+cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low). Every channel
+figure simulates the matched core drawn and extracted (capacitance only)
+with every other block on its schematic, and is marked extracted. Model
+figures come from the model bench at the same corner, whose noise terms are
+estimates from .noise, because ngspice has no periodic noise analysis.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 10 10 10 12
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - 2.6 pF reading error from the counter's words (%)
+     - -5 to 5 at tt, -20 to 20
+     - -1.41
+     - -12.24
+     - +11.38
+     - extracted
+   * - Reading over periods 11 to 18 against 3 to 10 (fF)
+     - 0.5 max
+     - 0.02
+     - 0.02
+     - 0.03
+     - extracted
+   * - Start-up after a 5 us supply ramp (us)
+     - 5 max
+     - 1.30
+     - 1.34
+     - 1.74
+     - extracted
+   * - Least saturation margin at 1.62 V (mV)
+     - 50 min
+     -
+     - 60.7
+     -
+     - extracted
+   * - Offset, equal 2.0 pF, mean minus and plus 3 sigma of 20 seeds (%)
+     - -2.5 to 2.5
+     - -1.79 to +1.51
+     -
+     -
+     - extracted
+   * - Uncorrected 0.2 pF test step (%)
+     - -6 to 6
+     - -4.33
+     - -5.84
+     - -4.82
+     - extracted
+   * - 100 fF step scaled by the test step (%)
+     - -3 to 3
+     - -1.11
+     - -11.77
+     - +11.95
+     - extracted, out of reach
+   * - Same, simulated MIM corner factor divided out (%)
+     - -3 to 3
+     - -1.11
+     - +0.31
+     - -2.31
+     - extracted
+   * - Supply shift from 1.62 to 1.98 V, 2.0 pF (fF)
+     - 10 max
+     - 0.70
+     - 1.34
+     - 0.61
+     - extracted
+   * - Supply shift from 1.62 to 1.98 V, 3.2 pF (fF)
+     - 10 max
+     - 5.92
+     - 9.06
+     - 0.34
+     - extracted
+   * - Shift under 20 mV pp of 23 MHz ripple, 2.0 pF (fF)
+     - 3 max (stretch 1)
+     - 0.28
+     - 0.76
+     - 1.27
+     - extracted
+   * - Supply current, counter excluded (uA)
+     - 150 max
+     - 110.4
+     -
+     -
+     - extracted
+   * - Resolution at 2.0 pF over 128 periods, quantization included (fF rms)
+     - 1 max (stretch 0.5)
+     - 0.76
+     - 0.74
+     - 0.85
+     - model, estimate
+   * - Model period against the channel's, 2.0 pF (%)
+     - -2 to 2
+     - +0.07
+     - -0.87
+     - +1.01
+     - model against extracted
+   * - Counter testbench, failed checks
+     - 0
+     - 0
+     -
+     -
+     - Icarus
+   * - Counter outputs unknown after reset
+     - 0
+     - 0
+     -
+     -
+     - Icarus
+   * - Routed counter, DRC and antenna violations
+     - 0
+     - 0
+     -
+     -
+     - routed layout
+   * - Counter setup slack at ss, 1.60 V, -40 C, 5% derate (ns)
+     - 0 min
+     - 0.619
+     -
+     -
+     - routed layout
+   * - Counter hold slack at ff, 1.95 V, -40 C, 5% derate (ns)
+     - 0 min
+     - 0.159
+     -
+     -
+     - routed layout
+
+The counter and flow rows run at no process corner, so they are printed
+under tt. The flow times the routed counter at the kit's nearest Liberty
+views outside the supply range (doc/flow.rst).
+
+The model's terms at each corner are given in the table below, from the
+same run. Quantization is one count of the 100 MHz clock at each end of
+both words. Jitter is the comparator's threshold noise per crossing over
+128 periods of each oscillator, and the current term is the source and
+sink noise from 100 Hz to 1 MHz. A seeded Monte Carlo of the counted words
+over noisy edges (2,000 conversions) agrees with the closed form.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term (2.0 pF, 128 periods)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Sensor period, model (ns)
+     - 333.4
+     - 302.1
+     - 366.3
+   * - Reference period, model (ns)
+     - 333.8
+     - 339.2
+     - 325.2
+   * - Sensor C_p, electrode excluded (fF)
+     - 68.6
+     - 64.6
+     - 85.7
+   * - Loop delay as capacitance C_d (fF)
+     - 34.6
+     - 54.4
+     - 23.7
+   * - Threshold noise per crossing, estimate (uV rms)
+     - 646
+     - 538
+     - 843
+   * - Quantization (fF rms)
+     - 0.28
+     - 0.30
+     - 0.28
+   * - Jitter (fF rms)
+     - 0.60
+     - 0.57
+     - 0.71
+   * - Source and sink noise (fF rms)
+     - 0.37
+     - 0.37
+     - 0.37
+   * - Total, closed form (fF rms)
+     - 0.76
+     - 0.74
+     - 0.85
+   * - Total, Monte Carlo of the words (fF rms)
+     - 0.75
+     - 0.72
+     - 0.84
+
+Records too long for CI come from the model (`make records`, from the same
+run). Its reading is a straight line in the electrode within 0.2 fF from
+2.0 to 3.2 pF at every corner, and 64 periods of each oscillator resolve
+1.1 to 1.2 fF. The model predicts the supply shift at 3.2 pF as 5.1, 7.1
+and -3.2 fF (transistors 5.9, 9.1 and 0.3 fF) and the coherent ripple shift
+as 0.7 to 0.8 fF (transistors 0.3 to 1.3 fF). It holds the currents at the
+corner and leaves out the comparator's own supply rejection, so these
+predictions stand beside the transistor rows and replace none.
+
+5 Typical curves
+----------------
+
+The curves below are drawn by `make plots` (tinycapratio/records.py) from
+the model parameters and transistor figures of the same run. The first shows
+both nodes of the channel at tt with a 2.0 pF electrode, from the model
+bench's channel run. Both ramp between the taps at 0.46 VDD and 0.68 VDD,
+and the first ramp starts from vss at en.
+
+.. image:: curve_ramps.png
+
+The reading error against the electrode follows from the model at each
+corner, and the crosses mark the transistor channel's reading of 2.6 pF
+(function bench). The offset at ss_cold and ff_hot is the MIM reference's
+cap corner, which the host removes with the test capacitors.
+
+.. image:: curve_reading.png
+
+The supply shift from 1.62 to 1.98 V that the model predicts grows with the
+electrode, because the common capacitance C_p + C_d pulls the reading
+towards the reference.
+
+.. image:: curve_supply.png
+
+Resolution at 2.0 pF falls with the number of periods, down to the
+quantization floor of the 100 MHz clock.
+
+.. image:: curve_resolution.png
+
+The matched core is drawn by layout/tcr_core.py (left), and the counter is
+placed and routed by the stock OpenROAD flow (right, doc/flow.rst).
+
+.. image:: tcr_core_layout.png
+
+.. image:: tcr_counter_layout.png
+
+6 Operation
+-----------
+
+6.1 Conversion
+~~~~~~~~~~~~~~
+
+A conversion starts when start is sampled high on clk while en is low. The
+counter raises en on that clock edge, and both oscillators leave vss
+together. Each oscillator's output goes through two flops and an edge flop
+on clk. Its third rising edge opens its window and its 131st closes it, so
+the first two periods, which start from rest, are discarded, and each word
+counts clk cycles over 128 periods. Both ends of a window see the same
+synchronizer delay, so a word is the window's length in clock cycles,
+rounded either way. done rises four clock edges after the later window
+closes, and en falls with it, which stops both oscillators at vss. The
+words stay valid until the next start. start must come from the host's clk
+domain, because the counter has no synchronizer on it.
+
+The conversion timing is given in the table below for the model's periods
+at each corner (model bench, same run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - 2.0 pF electrode
+     - tt
+     - ss_cold
+     - ff_hot
+   * - count_s
+     - 4267
+     - 3867
+     - 4689
+   * - count_r
+     - 4272
+     - 4342
+     - 4162
+   * - start to done (us)
+     - 43.8
+     - 44.5
+     - 48.0
+
+At 3.2 pF the sensor's period grows by about 57%, and the conversion with
+it.
+
+A word that reaches 16383 saturates and sets overflow. A watchdog of 2^15
+clock cycles (328 us) ends a conversion whose oscillator has stopped, sets
+overflow and saturates every window still open, so done always follows
+start. The largest word in range, 3.2 pF at 1.98 V, is about 7,400, so
+overflow only flags a fault.
+
+6.2 Test mode
+~~~~~~~~~~~~~
+
+With test high at start, the counter raises tsel for the conversion, and
+the sensor oscillator ramps the on-chip 2.0 pF test MIM in place of the
+electrode. Every second test conversion also raises tstep, which adds the
+0.2 pF step MIM, and the step output marks those words. The host reads the
+step as the difference of the two ratios against 0.1, which gives the gain
+of the reading (gain row), and scales electrode readings by it (step row).
+The electrode is held at the V_L tap of a separate hold string while it is
+out of the loop, so the first periods after a change of mode start close to
+the swing, and the two discarded periods cover them.
+
+6.3 Start-up
+~~~~~~~~~~~~
+
+The bias and ladder start with the supply. The startup row ramps the supply
+from 0 to VDD in 5 us with en tied high, and both oscillators give their
+fourth rising edge within the time that the table gives. In normal use the
+counter holds en low until the first start.
+
+7 Known limits
+--------------
+
+The rows and budgets below are not met. Each is listed in signoff/pending
+or in doc/failures.rst with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Item
+     - Best figure
+     - Reason
+   * - 100 fF step scaled by the test step, limit 3%
+     - -1.11% at tt, -11.77% at ss_cold, +11.95% at ff_hot
+     - The electrode is absolute, while every on-chip step follows the MIM's cap corner (+13.6%, -12.7%) or the process corner. Three designs were tried (doc/failures.rst item 10). With the simulated MIM factor divided out the step holds 3% at every corner.
+   * - Resolution stretch, 0.5 fF
+     - 0.74 to 0.85 fF
+     - The comparator's threshold noise gives 0.57 to 0.71 fF of jitter over 128 periods. The stretch needs about 0.3 mV per crossing, or 512 periods (0.47 to 0.52 fF).
+   * - Ripple stretch, 1 fF
+     - 1.27 fF at ff_hot
+     - Met at tt and ss_cold.
+   * - Whole-loop C_d change of 2 fF or less from 1.62 to 1.98 V (architecture budget)
+     - missed at tt and ss_cold
+     - The supply rows are met at every corner, with 0.94 fF of margin at ss_cold on the 3.2 pF shift (doc/failures.rst item 8).
+   * - Supply shift at ss, 70 C (a crossing outside the locked corners)
+     - 12.7 fF at 3.2 pF
+     - make temperature, doc/crossings.rst.
+   * - CPU of the sign-off runs, 100 core-minutes, and of the function deck, 60 s at tt
+     - 108.2 core-minutes, function deck 237 s at tt
+     - doc/cost.rst.

@@ -3,11 +3,15 @@
 tinycapratio is a capacitance-to-ratio readout macro for a label-free DNA
 hybridization array. It reads one grounded interdigitated electrode of 2.0 to
 3.2 pF as the period ratio of two relaxation oscillators on SKY130 1.8 V
-devices, and aims to resolve 1 fF rms at 2.0 pF. The sensor oscillator ramps
+devices, and resolves 1 fF rms at 2.0 pF (0.74 to 0.85 fF over the corners,
+model). The sensor oscillator ramps
 the electrode and the reference oscillator ramps an on-chip 2.0 pF
 cap_mim_m3_1. Both take 5 uA from one bias and compare against one
 threshold pair at 0.46 VDD and 0.68 VDD, so swing, current and supply cancel
-in the ratio to first order. The reading is C_s = (T_s / T_r) x 2.0 pF.
+in the ratio to first order. A SystemVerilog reciprocal counter
+(rtl/tcr_counter.sv) counts a 100 MHz clock over 128 periods of each
+oscillator into two 14-bit words, and the reading is
+C_s = (count_s / count_r) x 2.0 pF.
 
 ## 1 Block diagram
 
@@ -31,25 +35,26 @@ extracted netlist.
    [tcr_latch s]--up/dn, sel--+    v                     |
      | osc_s                  [tcr_latch r]--up/dn, sel--+
      v                             | osc_r
-   tcr_counter      <--------------+           en --> both latches
+   tcr_counter      <--------------+     en, tsel, tstep --> channel
 ```
 
 ## 2 Results
 
-The channel was signed off with its matched core drawn and extracted (every
+The macro was signed off with its matched core drawn and extracted (every
 other block on its schematic) by the `signoff run signoff/tinycapratio.toml`
-of the CI run (.ci/run, make test) on a clean clone of commit 46a8a40 on
-2026-12-21, which ended SIGNOFF OPEN after 14.5 min on 8 cores and 79.9
-core-minutes of analysis time (doc/cost.rst), and the table below gives
-its figures. A second CI run on commit b4f0e96 gave the same figures and
-verdicts, in 19.1 min and 103.7 core-minutes. Rows marked open are listed with their reasons in signoff/pending.
-signoff/core.toml, the drawn core alone, ended SIGNOFF PASS in the same run
-(DRC and LVS clean, core_step within 1.1% at every corner).
+of the CI run (.ci/run, make test) on a clean clone of commit 3cb5265 on
+2026-12-21, which ended SIGNOFF OPEN after 19.7 min on 8 cores and 108.2
+core-minutes of analysis time (doc/cost.rst). The table below gives its
+figures, and doc/datasheet.rst gives them with the model's terms and the
+typical curves. The only open row is the scaled step, listed with its
+reason in signoff/pending. signoff/core.toml, the drawn core alone, ended
+SIGNOFF PASS in the same run (DRC and LVS clean, core_step within 1.1% at
+every corner). The three planted circuit and counter faults were caught.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| 2.6 pF reading error (%) | -5 to 5 at tt, -20 to 20 | -1.37 | -12.24 | +11.18 | met |
-| Readings over periods 3 to 10 and 11 to 18 (fF) | <= 0.5 | 0.01 | 0.16 | 0.04 | met |
+| 2.6 pF reading error from the counter's words (%) | -5 to 5 at tt, -20 to 20 | -1.41 | -12.24 | +11.38 | met |
+| Readings over periods 3 to 10 and 11 to 18 (fF) | <= 0.5 | 0.02 | 0.02 | 0.03 | met |
 | Start-up after a 5 us ramp (us) | <= 5 | 1.30 | 1.34 | 1.74 | met |
 | Least saturation margin (mV) | >= 50 |  | 60.7 |  | met |
 | Uncorrected 0.2 pF test step (%) | -6 to 6 | -4.33 | -5.84 | -4.82 | met |
@@ -59,15 +64,13 @@ signoff/core.toml, the drawn core alone, ended SIGNOFF PASS in the same run
 | Supply shift, 3.2 pF (fF) | <= 10 | 5.92 | 9.06 | 0.34 | met |
 | Ripple shift, coherent, worst phase (fF) | <= 3 (stretch 1) | 0.28 | 0.76 | 1.27 | met, stretch missed at ff_hot |
 | Supply current (uA) | <= 150 | 110.4 | | | met |
-| Offset, equal 2.0 pF, mean and 3 sigma of 20 seeds (%) | -2.5 to 2.5 | -1.75 to +1.47 | | | met |
-| Resolution, model (fF) | <= 1 | | | | open, model not built |
-| Model against transistors (%) | -2 to 2 | | | | open, model not built |
-| Counter testbench, failed checks (make counter) | 0 | 0 | | | met |
-| Outputs unknown after reset (make reset) | 0 | 0 | | | met |
-| Counter flow rows | | | | | open, flow not built |
-
-The counter and reset rows were added after that run, and their figures
-come from `make counter` and `make reset` in Icarus, which no corner bears on.
+| Offset, equal 2.0 pF, mean and 3 sigma of 20 seeds (%) | -2.5 to 2.5 | -1.79 to +1.51 | | | met |
+| Resolution at 2.0 pF, 128 periods, model (fF rms) | <= 1 (stretch 0.5) | 0.76 | 0.74 | 0.85 | met, stretch missed |
+| Model period against the channel (%) | -2 to 2 | +0.07 | -0.87 | +1.01 | met |
+| Counter testbench, failed checks | 0 | 0 | | | met |
+| Outputs unknown after reset | 0 | 0 | | | met |
+| Routed counter, violations | 0 | 0 | | | met |
+| Counter setup and hold slack, 5% derate (ns) | >= 0 | 0.619 and 0.159 | | | met |
 
 The scaled step misses at the cap corners because every on-chip step
 follows either the MIM's cap corner or the process corner, while the
@@ -77,7 +80,8 @@ row with the MIM corner factor divided out holds. The supply shift at
 that grows with the supply (doc/failures.rst item 8, third attempt), but
 the whole-loop budget of 2 fF of common capacitance is still missed at tt
 and ss_cold, and the margins at ss_cold are thin (0.94 fF on the supply
-shift and 0.16% on the test step).
+shift and 0.16% on the test step). The CPU budget of 100 core-minutes and
+the function deck's 60 s are missed (doc/cost.rst).
 
 ## 3 Use
 
