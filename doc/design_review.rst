@@ -40,7 +40,7 @@ corners named, which are not kept in the repository.
      - 0.9 mV per crossing at dV = 356 mV (ss_cold) gives 0.99 fF in all, 1.02 fF referred to the electrode
      - serious
      - Threshold noise budget of 0.75 mV rms at ss_cold. The model works each corner with its own swing and counts
-     - resolution row at every corner, once the model exists (pending)
+     - resolution row at every corner (model bench). The CI run of commit 3cb5265 reads 0.76, 0.74 and 0.85 fF at tt, ss_cold and ff_hot, with a threshold noise estimate of 0.54 mV per crossing at ss_cold
    * - 2
      - Supply shift binds at ff_hot
      - With the 1.75 pF cap-low reference, t_d falling 10% over supply reads 9.7 fF plus series terms at 3.2 pF
@@ -52,7 +52,7 @@ corners named, which are not kept in the repository.
      - A 20 um gate loses 2.7% of the period at ss_cold
      - serious
      - Force and sense switches on every capacitor path in tcr_core. The comparator reads sense_s and sense_r on the capacitor plates
-     - step and gain rows; model_agreement once the model exists (pending)
+     - step and gain rows; model_agreement row, which the CI run of commit 3cb5265 reads as +0.07, -0.87 and +1.01% at tt, ss_cold and ff_hot
    * - 4
      - Reference-input charge through the shared ladder
      - 2 to 4 fC per switch kicks the other comparator and sags the own tap
@@ -76,7 +76,7 @@ corners named, which are not kept in the repository.
      - (dV + 2 V_od) overstates the period by 2.2% at ss_cold
      - moderate
      - The model uses d_H - d_L and takes slope-dependent delay into t_d
-     - model_agreement row once the model exists (pending)
+     - model_agreement row, met at every corner in the CI run of commit 3cb5265
    * - 8
      - Start-up time origin
      - At ss_cold the comparator works only above about 1.52 V
@@ -125,7 +125,7 @@ corners named, which are not kept in the repository.
      - The loop delay of 2.6 to 3.2 ns against 1.06 ns for the comparator left about 60 fF of C_d on the reference node before any wiring
      - serious
      - The loop is measured block by block: comparator t_d and trip points from ramps at two slopes (bench/comp.sp) and latch toggle delay (bench/latch.sp), both at both supply ends
-     - gain row at ss_cold on the extracted core; comp and latch benches; model_agreement once the model exists
+     - gain row at ss_cold on the extracted core; comp and latch benches; the model bench, which adds both delays to t_d
    * - 16
      - Period-dependent tap drain
      - The V_L filters sagged 1.6 and 2.1 mV through their 100 kohm, so the two swings differed by 0.145% (-4.6 fF at 3.2 pF)
@@ -277,7 +277,7 @@ wobble is 0.62 and 0.59 ns and the ratio's 0.084%.
 
 The mode-change run (review/mode_change.sp, `make mode-change`) runs test
 mode with a 3.2 pF electrode held at vhold, leaves test mode at 3 us,
-drops two periods as the counter will, and reads eight against a steady
+drops two periods as the counter does, and reads eight against a steady
 run. The first channel read the first conversion 2.9 fF low, part of it
 the start-up drift that the latch's new idle state removed. It was not run
 again on the present channel. The gain and step decks, which change mode
