@@ -402,7 +402,10 @@ at each corner (model bench, same run).
      - 48.0
 
 At 3.2 pF the sensor's period grows by about 57%, and the conversion with
-it.
+it. A whole 128-period conversion of the transistor channel with the
+counter in Icarus (`make conversion` at tt, commit ad0df17, doc/cost.rst
+section 5) read count_s = 5478 and count_r = 4273 for a 2.6 pF electrode,
+a reading of 2564.0 fF (-1.38%).
 
 A word that reaches 16383 saturates and sets overflow. A watchdog of 2^15
 clock cycles (328 us) ends a conversion whose oscillator has stopped, sets
