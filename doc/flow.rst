@@ -35,7 +35,7 @@ the table below.
    :header-rows: 1
 
    * - Corner
-     - Liberty (sky130_fd_sc_hd__)
+     - Liberty view of sky130_fd_sc_hd
      - Check
      - Reason
    * - slow
@@ -81,7 +81,7 @@ registers.
      - output delay 0 to 2.0 ns, 10 fF load
      - read by the host and the channel
    * - every input
-     - driven by sky130_fd_sc_hd__buf_4
+     - driven by ``sky130_fd_sc_hd__buf_4``
      -
 
 The oscillator inputs carry a zero input delay on clk only to tie them to
