@@ -194,8 +194,16 @@ and 82 s when it ran again under its planted fault, which only changes the
 comparator's input pair, with fewer runs beside it. An earlier CI run
 (commit 46a8a40) read 79.9 core-minutes for the same channel decks, which
 took 6 to 50% longer in this run (the function deck also runs the counter
-and one more period now). On a 2-core machine, with two runs at a time,
-the figure would be expected to fall, but that was not measured.
+and one more period now).
+
+To see what a 2-core machine would read, the same configuration was run
+again on the CI clone of commit 3cb5265 with two simulations at a time
+(`signoff run -j 2 signoff/tinycapratio.toml`, 56 min). It ended SIGNOFF
+OPEN with the same figures and read 105.0 core-minutes, against 108.2 with
+eight at a time. The function deck took 180, 174 and 248 s, about a quarter
+less, but the offset, ripple and supply decks took as long as before. So
+running fewer simulations at once does not bring the figure under 100 on
+this machine, and the budget is missed in both runs.
 
 The function deck must run the 20 periods of a 2.6 pF node that its two
 settling windows need, about 9.1 us at tt, and the channel costs about
