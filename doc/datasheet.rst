@@ -348,13 +348,15 @@ towards the reference.
 
 .. image:: curve_supply.png
 
-Resolution at 2.0 pF falls with the number of periods, down to the
-quantization floor of the 100 MHz clock.
+Resolution at 2.0 pF improves with the number of periods, because
+quantization falls as 1/N and jitter as 1/sqrt(N), towards the source and
+sink noise, which lies below the conversion rate and does not average out.
 
 .. image:: curve_resolution.png
 
-The matched core is drawn by layout/tcr_core.py (left), and the counter is
-placed and routed by the stock OpenROAD flow (right, doc/flow.rst).
+The first picture below shows the matched core drawn by layout/tcr_core.py,
+and the second the counter placed and routed by the stock OpenROAD flow
+(doc/flow.rst).
 
 .. image:: tcr_core_layout.png
 
@@ -431,8 +433,8 @@ the swing, and the two discarded periods cover them.
 
 The bias and ladder start with the supply. The startup row ramps the supply
 from 0 to VDD in 5 us with en tied high, and both oscillators give their
-fourth rising edge within the time that the table gives. In normal use the
-counter holds en low until the first start.
+fourth rising edge 1.30 to 1.74 us after the end of the ramp (section 4).
+In normal use the counter holds en low until the first start.
 
 7 Known limits
 --------------
@@ -462,6 +464,12 @@ or in doc/failures.rst with its reason.
    * - Supply shift at ss, 70 C (a crossing outside the locked corners)
      - 12.7 fF at 3.2 pF
      - make temperature, doc/crossings.rst.
+   * - Source cascode margin at ff, 1.62 V, 70 C (a crossing)
+     - -61 mV
+     - doc/failures.rst item 13.
+   * - Kick of one comparator's reference switch on the other's input (design review budget 15 uV)
+     - 17.0 and 26.6 uV
+     - The pulling run, which the budget stands for, shows no lock (doc/design_review.rst).
    * - CPU of the sign-off runs, 100 core-minutes, and of the function deck, 60 s at tt
      - 108.2 core-minutes, function deck 237 s at tt
      - doc/cost.rst.
