@@ -203,7 +203,11 @@ OPEN with the same figures and read 105.0 core-minutes, against 108.2 with
 eight at a time. The function deck took 180, 174 and 248 s, about a quarter
 less, but the offset, ripple and supply decks took as long as before. So
 running fewer simulations at once does not bring the figure under 100 on
-this machine, and the budget is missed in both runs.
+this machine, and the budget is missed in both runs. A last CI run on commit
+3009cf0, which differs from 3cb5265 in docs and in two checks of .ci/run,
+gave the same figures and verdicts in 23.6 min and read 133.6
+core-minutes, with every deck 20 to 35% slower than in the run above, so
+the machine's speed also moves by that much between runs.
 
 The function deck must run the 20 periods of a 2.6 pF node that its two
 settling windows need, about 9.1 us at tt, and the channel costs about

@@ -44,7 +44,9 @@ The macro was signed off with its matched core drawn and extracted (every
 other block on its schematic) by the `signoff run signoff/tinycapratio.toml`
 of the CI run (.ci/run, make test) on a clean clone of commit 3cb5265 on
 2026-12-21, which ended SIGNOFF OPEN after 19.7 min on 8 cores and 108.2
-core-minutes of analysis time (doc/cost.rst). The table below gives its
+core-minutes of analysis time (doc/cost.rst). A last CI run on commit
+3009cf0 gave the same figures and verdicts in 23.6 min and 133.6
+core-minutes. The table below gives its
 figures, and doc/datasheet.rst gives them with the model's terms and the
 typical curves. The only open row is the scaled step, listed with its
 reason in signoff/pending. signoff/core.toml, the drawn core alone, ended
