@@ -206,7 +206,7 @@ running fewer simulations at once does not bring the figure under 100 on
 this machine, and the budget is missed in both runs. A last CI run on commit
 3009cf0, which differs from 3cb5265 in docs and in two checks of .ci/run,
 gave the same figures and verdicts in 23.6 min and read 133.6
-core-minutes, with every deck 20 to 35% slower than in the run above, so
+core-minutes, with most decks 19 to 28% slower than in the run above, so
 the machine's speed also moves by that much between runs.
 
 The function deck must run the 20 periods of a 2.6 pF node that its two
