@@ -40,13 +40,27 @@ XMP0D pref_c  vbp   pref_b  vdd sky130_fd_pr__pfet_01v8_lvt W=20   L=10   ad=5.8
 XMPC0 vbp     vbpc  pref_c  vdd sky130_fd_pr__pfet_01v8_lvt W=2    L=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ half of core cascode
 
 * ----------------------------------------------------------------------------
-* Cascode gates, 0.5 uA each
+* Cascode gates, about 0.5 uA each
 * ----------------------------------------------------------------------------
 * Each weak diode sets its cascode's gate one Vgs plus about Vdsat + 80 mV
 * from the rail. vbnc hangs off vbp and vbpc off vbn only, so the bias has
 * no loop and needs no start-up.
-XMND  vbpc    vbn   vss     vss sky130_fd_pr__nfet_01v8     W=0.42 L=13.6 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ tenth of core sink
-XMPD  vbpc    vbpc  vdd     vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4.7  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ balances source margins
+*
+* The vbpc diode is a chain of ten minimum units at the cascode's own
+* length and flavour. A single long device at the same density spreads
+* less than the short cascode from slow to fast silicon, and put the
+* source cascode into triode at fast silicon, 1.62 V.
+XMND  vbpc    vbn   vss     vss sky130_fd_pr__nfet_01v8     W=0.42 L=14.4 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ 0.47 uA, equal margins at ss_cold
+XMPD0 pc_1    vbpc  vdd     vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ cascode length, ten set the density
+XMPD1 pc_2    vbpc  pc_1    vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ chain unit
+XMPD2 pc_3    vbpc  pc_2    vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ chain unit
+XMPD3 pc_4    vbpc  pc_3    vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ chain unit
+XMPD4 pc_5    vbpc  pc_4    vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ chain unit
+XMPD5 pc_6    vbpc  pc_5    vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ chain unit
+XMPD6 pc_7    vbpc  pc_6    vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ chain unit
+XMPD7 pc_8    vbpc  pc_7    vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ chain unit
+XMPD8 pc_9    vbpc  pc_8    vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ chain unit
+XMPD9 vbpc    vbpc  pc_9    vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ chain unit
 XMPB  vbnc    vbp   vdd     vdd sky130_fd_pr__pfet_01v8_lvt W=4    L=10   ad=1.16   as=1.16   pd=8.58  ps=8.58  $ tenth of core source
 XMNBA vbnc    vbnc  diode_c vss sky130_fd_pr__nfet_01v8     W=0.5  L=20   ad=0.145  as=0.145  pd=1.58  ps=1.58  $ longest bin, 0.42 fails
 XMNBB diode_c vbnc  vss     vss sky130_fd_pr__nfet_01v8     W=0.5  L=20   ad=0.145  as=0.145  pd=1.58  ps=1.58  $ doubles length

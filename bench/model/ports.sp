@@ -19,8 +19,17 @@ Ibn    vdd   vbn   5u
 XMBN   vbn   vbn   0      0    sky130_fd_pr__nfet_01v8     W=4    L=13  ad=1.16   as=1.16   pd=8.58  ps=8.58
 Ibp    vbp   0     5u
 XMBP   vbp   vbp   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=40   L=10  ad=11.6   as=11.6   pd=80.58 ps=80.58
-Ibpc   vbpc  0     0.5u
-XMBPC  vbpc  vbpc  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4.7 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+Ibpc   vbpc  0     0.47u
+XMBPC0 pc_1  vbpc  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMBPC1 pc_2  vbpc  pc_1   vdd  sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMBPC2 pc_3  vbpc  pc_2   vdd  sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMBPC3 pc_4  vbpc  pc_3   vdd  sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMBPC4 pc_5  vbpc  pc_4   vdd  sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMBPC5 pc_6  vbpc  pc_5   vdd  sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMBPC6 pc_7  vbpc  pc_6   vdd  sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMBPC7 pc_8  vbpc  pc_7   vdd  sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMBPC8 pc_9  vbpc  pc_8   vdd  sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMBPC9 vbpc  vbpc  pc_9   vdd  sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Ibnc   vdd   vbnc  0.5u
 XMBNA  vbnc  vbnc  nc_mid 0    sky130_fd_pr__nfet_01v8     W=0.5  L=20  ad=0.145  as=0.145  pd=1.58  ps=1.58
 XMBNB  nc_mid vbnc 0      0    sky130_fd_pr__nfet_01v8     W=0.5  L=20  ad=0.145  as=0.145  pd=1.58  ps=1.58
