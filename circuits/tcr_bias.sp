@@ -62,8 +62,8 @@ XMPD7 pc_8    vbpc  pc_7    vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5  ad=0.1
 XMPD8 pc_9    vbpc  pc_8    vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ chain unit
 XMPD9 vbpc    vbpc  pc_9    vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ chain unit
 XMPB  vbnc    vbp   vdd     vdd sky130_fd_pr__pfet_01v8_lvt W=4    L=10   ad=1.16   as=1.16   pd=8.58  ps=8.58  $ tenth of core source
-XMNBA vbnc    vbnc  diode_c vss sky130_fd_pr__nfet_01v8     W=0.5  L=20   ad=0.145  as=0.145  pd=1.58  ps=1.58  $ longest bin, 0.42 fails
-XMNBB diode_c vbnc  vss     vss sky130_fd_pr__nfet_01v8     W=0.5  L=20   ad=0.145  as=0.145  pd=1.58  ps=1.58  $ doubles length
+XMNBA vbnc    vbnc  diode_c vss sky130_fd_pr__nfet_01v8     W=0.5  L=19.5 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ trimmed, equal margins at 1.62 V, 70 C
+XMNBB diode_c vbnc  vss     vss sky130_fd_pr__nfet_01v8     W=0.5  L=19.5 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ doubles length
 
 * ----------------------------------------------------------------------------
 * Comparator bias, 5 uA

@@ -31,8 +31,8 @@ XMBPC7 pc_8  vbpc  pc_7   vdd  sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 ad=0.121
 XMBPC8 pc_9  vbpc  pc_8   vdd  sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMBPC9 vbpc  vbpc  pc_9   vdd  sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 Ibnc   vdd   vbnc  0.5u
-XMBNA  vbnc  vbnc  nc_mid 0    sky130_fd_pr__nfet_01v8     W=0.5  L=20  ad=0.145  as=0.145  pd=1.58  ps=1.58
-XMBNB  nc_mid vbnc 0      0    sky130_fd_pr__nfet_01v8     W=0.5  L=20  ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMBNA  vbnc  vbnc  nc_mid 0    sky130_fd_pr__nfet_01v8     W=0.5  L=19.5 ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMBNB  nc_mid vbnc 0      0    sky130_fd_pr__nfet_01v8     W=0.5  L=19.5 ad=0.145  as=0.145  pd=1.58  ps=1.58
 
 * ----------------------------------------------------------------------------
 * Controls at the rails
