@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # tcr_core.py  matched core drawn with klayout.db
 # ----------------------------------------------------------------------------
+import json
 import os
 import sys
 from pathlib import Path
@@ -9,6 +10,7 @@ import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "tcr_core.gds"
+POSITIONS = ROOT / "build" / "gds" / "tcr_core_positions.json"
 PNG = ROOT / "doc" / "tcr_core_layout.png"
 
 # ----------------------------------------------------------------------------
@@ -21,9 +23,11 @@ XMTSP     pfet      0.84   0.15   tsel_b        tsel     vdd
 XMTPN     nfet      0.42   0.15   tstep_b       tstep    vss
 XMTPP     pfet      0.84   0.15   tstep_b       tstep    vdd
 
-XMP_s     pfet_lvt  40     10     source_mid_s  vbp      vdd
+XMP_sA    pfet_lvt  20     10     source_mid_s  vbp      vdd
+XMP_sB    pfet_lvt  20     10     source_mid_s  vbp      vdd
 XMPC_s    pfet_lvt  4      0.5    source_s      vbpc     source_mid_s
-XMN_s     nfet      4      13     sink_mid_s    vbn      vss
+XMN_sA    nfet      2      13     sink_mid_s    vbn      vss
+XMN_sB    nfet      2      13     sink_mid_s    vbn      vss
 XMNC_s    nfet      2      0.5    sink_s        vbnc     sink_mid_s
 XMUS_sN   nfet_lvt  0.42   0.15   source_s      up_s     ramp_s
 XMUS_sP   pfet_lvt  1.5    0.35   source_s      up_bs    ramp_s
@@ -32,9 +36,11 @@ XMDS_sP   pfet_lvt  1      0.35   ramp_s        dn_bs    sink_s
 XMUD_s    nfet      0.42   0.15   source_s      up_bs    vss
 XMDD_s    pfet      0.42   0.15   sink_s        dn_s     vdd
 
-XMP_r     pfet_lvt  40     10     source_mid_r  vbp      vdd
+XMP_rA    pfet_lvt  20     10     source_mid_r  vbp      vdd
+XMP_rB    pfet_lvt  20     10     source_mid_r  vbp      vdd
 XMPC_r    pfet_lvt  4      0.5    source_r      vbpc     source_mid_r
-XMN_r     nfet      4      13     sink_mid_r    vbn      vss
+XMN_rA    nfet      2      13     sink_mid_r    vbn      vss
+XMN_rB    nfet      2      13     sink_mid_r    vbn      vss
 XMNC_r    nfet      2      0.5    sink_r        vbnc     sink_mid_r
 XMUS_rN   nfet_lvt  0.42   0.15   source_r      up_r     ramp_r
 XMUS_rP   pfet_lvt  1.5    0.35   source_r      up_br    ramp_r
@@ -79,6 +85,10 @@ for line in DEVICES.strip().splitlines()[1:]:
     if line.strip():
         name, kind, width, length, drain, gate, source = line.split()
         DEVICE[name] = dict(kind=kind, W=float(width), L=float(length), D=drain, G=gate, S=source)
+
+# Matched fingers of each row from left to right, reference A and B
+# around sensor A and B, so both oscillators share one centroid
+MATCHED = ["rA", "sA", "sB", "rB"]
 
 # Capacitor array, row 0 at the top: R reference, T test, S step, D dummy
 ARRAY = ["D R T R D",
@@ -380,25 +390,27 @@ def switch_block(x0, y0, plan):
 # ----------------------------------------------------------------------------
 # Matched sources and sinks
 # ----------------------------------------------------------------------------
-def matched_row(kind, centre, pair, edge, head):
-    """Dummy, reference device, sensor device and dummy in one orientation.
-    The pair shares its middle contact, each dummy has a diffusion of its own,
-    and a well or substrate tap runs between the diffusions."""
-    device = DEVICE[pair[0]]
-    assert all(DEVICE[name]["W"] == device["W"] and DEVICE[name]["L"] == device["L"] for name in pair)
+def matched_row(kind, centre, fingers, edge, head):
+    """Dummy, the fingers in the order given and dummy, in one orientation.
+    Neighbouring fingers share a contact, each dummy has a diffusion of its
+    own, and a well or substrate tap runs between the diffusions. Returns
+    the row and the gate centre of each finger."""
+    device = DEVICE[fingers[0]]
+    assert all(DEVICE[name]["W"] == device["W"] and DEVICE[name]["L"] == device["L"] for name in fingers)
     width, length = device["W"], device["L"]
     step = length + 2 * CUT_TO_GATE
     gap = 1.0
-    x = centre - (4 * step + 6 * DIFF_END + 2 * gap) / 2 + DIFF_END
+    span = (len(fingers) + 2) * step + 6 * DIFF_END + 2 * gap
+    x = centre - span / 2 + DIFF_END
     y1, y2 = (edge, edge + width) if head < 0 else (edge - width, edge)
     dummies, taps = [], []
     spans, heads = island(kind, [x, x + step], [length], edge, width, head)
     dummies.append(([x, x + step], spans, heads[0], x))
     x += step + 2 * DIFF_END + gap
     taps.append(x - DIFF_END - gap / 2)
-    contacts = [x, x + step, x + 2 * step]
-    active, active_heads = island(kind, contacts, [length, length], edge, width, head)
-    x += 2 * step + 2 * DIFF_END + gap
+    contacts = [x + n * step for n in range(len(fingers) + 1)]
+    active, active_heads = island(kind, contacts, [length] * len(fingers), edge, width, head)
+    x = contacts[-1] + 2 * DIFF_END + gap
     taps.append(x - DIFF_END - gap / 2)
     spans, heads = island(kind, [x, x + step], [length], edge, width, head)
     dummies.append(([x, x + step], spans, heads[0], x + step))
@@ -408,15 +420,20 @@ def matched_row(kind, centre, pair, edge, head):
         corners = [round(snap(v) * 1000) for v in (tap - 0.205, y1, tap + 0.205, y2)]
         (ptap if kind.startswith("n") else ntap).insert(db.Box(*corners))
         tap_spans.append((tap, contact_column(tap, y1, y2)))
+    gates = {name: (snap(head[0]), snap((y1 + y2) / 2)) for name, head in zip(fingers, active_heads)}
+    drains = []
+    for number in range(0, len(fingers) + 1, 2):
+        nets = {DEVICE[fingers[n]]["D"] for n in (number - 1, number) if 0 <= n < len(fingers)}
+        assert len(nets) == 1, "fingers that share a drain contact must share its net"
+        drains.append(nets.pop())
     return dict(dummies=dummies, contacts=contacts, spans=active, heads=active_heads, taps=tap_spans,
-                left=centre - (4 * step + 6 * DIFF_END + 2 * gap) / 2,
-                right=centre + (4 * step + 6 * DIFF_END + 2 * gap) / 2)
+                left=centre - span / 2, right=centre + span / 2, top=y2, gates=gates, drains=drains)
 
 
 def tie_row(row, rail_y):
-    # shared source, taps and dummies to the rail, dummy gates to their outer strap
-    x, span = row["contacts"][1], row["spans"][1]
-    box("met1", x - STRAP / 2, min(span[0], rail_y), x + STRAP / 2, max(span[1], rail_y))
+    # shared sources, taps and dummies to the rail, dummy gates to their outer strap
+    for x, span in zip(row["contacts"][1::2], row["spans"][1::2]):
+        box("met1", x - STRAP / 2, min(span[0], rail_y), x + STRAP / 2, max(span[1], rail_y))
     for x, span in row["taps"]:
         box("met1", x - STRAP / 2, min(span[0], rail_y), x + STRAP / 2, max(span[1], rail_y))
     for x, span in zip(row["contacts"][::2], row["spans"][::2]):
@@ -429,9 +446,26 @@ def tie_row(row, rail_y):
                 low_y, high_y = min(low_y, y - 0.165), max(high_y, y + 0.165)
             box("met1", x - STRAP / 2, low_y, x + STRAP / 2, high_y)
         box("met1", min(outer - STRAP / 2, low - 0.06), y - 0.165, max(outer + STRAP / 2, high + 0.06), y + 0.165)
-    first, second = row["heads"]
-    box("met1", first[2] - 0.06, first[1] - 0.165, second[3] + 0.06, first[1] + 0.165)
+    first, last = row["heads"][0], row["heads"][-1]
+    box("met1", first[2] - 0.06, first[1] - 0.165, last[3] + 0.06, first[1] + 0.165)
     return first[1]
+
+
+def drain_lines(row, nets, slots):
+    """Drains of a row to their slots in the switch block. Each net's drain
+    contacts share a met2 line across the top of the diffusion, and a met3
+    riser leaves that line straight below the net's slot."""
+    risers = {}
+    for level, net in enumerate(nets):
+        y = row["top"] - 0.4 - level * 1.0
+        xs = [x for x, name in zip(row["contacts"][::2], row["drains"]) if name == net]
+        for x in xs:
+            via1(x, y)
+        slot = slots[net]
+        box("met2", min(xs + [slot]) - TRACK / 2, y - TRACK / 2, max(xs + [slot]) + TRACK / 2, y + TRACK / 2)
+        via2(slot, y)
+        risers[net] = (slot, y)
+    return risers
 
 
 # ----------------------------------------------------------------------------
@@ -548,23 +582,34 @@ def implants():
 def build():
     # sink row, heads above the diffusion and vss rail below
     vss_rail_y = 0.25
-    sink_edge = 1.3 + DEVICE["XMN_s"]["W"]
-    sink = DEVICE["XMN_s"]
-    centre = 2 * (sink["L"] + 2 * CUT_TO_GATE) + 3 * DIFF_END + 1.0
-    sinks = matched_row("nfet", centre, ("XMN_r", "XMN_s"), sink_edge, +1)
+    sink = DEVICE["XMN_sA"]
+    sink_edge = 1.3 + sink["W"]
+    centre = (len(MATCHED) + 2) * (sink["L"] + 2 * CUT_TO_GATE) / 2 + 3 * DIFF_END + 1.0
+    sinks = matched_row("nfet", centre, [f"XMN_{name}" for name in MATCHED], sink_edge, +1)
     vbn_y = tie_row(sinks, vss_rail_y)
     width = sinks["right"]
     tap_strip("p", 0.0, width, vss_rail_y)
 
     # source row in its own well, heads below and vdd rail above
-    source = DEVICE["XMP_s"]
+    source = DEVICE["XMP_sA"]
     source_edge = vbn_y + 0.165 + 1.7 + NECK + HEAD
-    sources = matched_row("pfet_lvt", centre, ("XMP_r", "XMP_s"), source_edge, -1)
+    sources = matched_row("pfet_lvt", centre, [f"XMP_{name}" for name in MATCHED], source_edge, -1)
     vdd_rail_y = source_edge + source["W"] + 0.85
     vbp_y = tie_row(sources, vdd_rail_y)
     left, right = sources["left"], sources["right"]
     tap_strip("n", left, right, vdd_rail_y)
-    box("nwell", left - 0.6, vbp_y - 0.8, right + 0.6, vdd_rail_y + 0.5)
+
+    # The four fingers make one diffusion too wide for the side taps and the
+    # rail to reach its middle within the latch-up distance, so a well tap
+    # runs beyond the gate heads and joins the side taps.
+    guard_y = vbp_y - 0.75
+    (first, _), (last, _) = sources["taps"]
+    tap_strip("n", first - 0.205, last + 0.205, guard_y)
+    for x, span in sources["taps"]:
+        box("tap", x - 0.205, guard_y, x + 0.205, source_edge)
+        ntap.insert(db.Box(*(round(snap(v) * 1000) for v in (x - 0.205, guard_y, x + 0.205, source_edge))))
+        box("met1", x - STRAP / 2, guard_y, x + STRAP / 2, span[0])
+    box("nwell", left - 0.6, guard_y - 0.4, right + 0.6, vdd_rail_y + 0.5)
 
     # switch block, centred
     plan, block_width = column_plan()
@@ -609,22 +654,14 @@ def build():
             via2(x, sd[net])
             users.setdefault(("SD", net), []).append(x)
 
-    # drains of the matched rows climb to the block, with a jog to their slot
+    # drains of the matched rows rise straight to their slots
     slots = {net: x + block_x for kind, net, x in plan if kind == "mid"}
-    top_of = {"source": source_edge + source["W"], "sink": sink_edge}
-    for row, name, prefix, jog in ((sources, "source", "source_mid", vdd_rail_y),
-                                   (sinks, "sink", "sink_mid", vdd_rail_y - 1.0)):
-        for x, suffix in zip((row["contacts"][0], row["contacts"][2]), ("r", "s")):
-            net = f"{prefix}_{suffix}"
-            y = top_of[name] - 0.4
-            via1(x, y)
-            via2(x, y)
-            slot = slots[net]
-            box("met3", x - RISER / 2, y, x + RISER / 2, jog + RISER / 2)
-            box("met3", min(x, slot) - RISER / 2, jog - RISER / 2, max(x, slot) + RISER / 2, jog + RISER / 2)
-            box("met3", slot - RISER / 2, jog - RISER / 2, slot + RISER / 2, sd[net])
-            via2(slot, sd[net])
-            users.setdefault(("SD", net), []).append(slot)
+    for row, prefix in ((sources, "source_mid"), (sinks, "sink_mid")):
+        lines = drain_lines(row, (f"{prefix}_s", f"{prefix}_r"), slots)
+        for net, (x, y) in lines.items():
+            box("met3", x - RISER / 2, y, x + RISER / 2, sd[net])
+            via2(x, sd[net])
+            users.setdefault(("SD", net), []).append(x)
 
     # supply spines at both sides
     vss_x = min(array_x - 1.5, 0.0) - 3.0
@@ -671,6 +708,7 @@ def build():
     implants()
     for name, region in shapes.items():
         top.shapes(index[name]).insert(region.merged())
+    return {**sources["gates"], **sinks["gates"]}
 
 
 def render(gds, png):
@@ -687,9 +725,11 @@ def render(gds, png):
 
 
 if __name__ == "__main__":
-    build()
+    gates = build()
     GDS.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(GDS))
+    with open(POSITIONS, "w") as handle:
+        json.dump({name: {"x": x, "y": y} for name, (x, y) in sorted(gates.items())}, handle, indent=1)
     if "--no-png" not in sys.argv:
         PNG.parent.mkdir(parents=True, exist_ok=True)
         render(GDS, PNG)
