@@ -8,7 +8,7 @@ CONFIG  := signoff/tinycapratio.toml
 CORNER  ?= tt
 JOBS    ?= 1
 
-.PHONY: all sim test pytest cases layout cosim flow signoff cost records plots bench counter reset counter-fault review coupling pulling lock mode-change taps timestep beat conversion crossings temperature clean
+.PHONY: all sim test pytest cases layout cosim flow signoff cost records plots bench counter reset counter-fault review coupling pulling lock mode-change taps timestep beat conversion gradient crossings temperature clean
 
 all: test
 
@@ -139,6 +139,11 @@ beat: layout
 conversion: layout cosim
 	$(SIGNOFF) sim review/review.toml conversion --corner $(CORNER) --out build/conversion/$(CORNER)
 	@grep -h "Total analysis time" build/conversion/$(CORNER)/spec/conversion/$(CORNER)/run.log
+
+# Reading shift for a threshold gradient of 1 uV/um across the matched
+# fingers at their drawn positions, at tt, with the earlier arrangement
+gradient: layout
+	$(SIGNOFF) sim review/review.toml gradient --corner tt -j 2 --out build/gradient
 
 # ----------------------------------------------------------------------------
 # Crossing corners

@@ -119,6 +119,7 @@ The make targets are listed in the table below.
 | make flow | the counter through the stock OpenROAD flow on sky130hd into build/flow, its violations and its slow and fast corner slacks, and doc/tcr_counter_layout.png |
 | make step-options | the test step designs, the capacitor survey and the MIM corner factor at tt, ss_cold and ff_hot |
 | make conversion | one full 128-period conversion of the channel and counter at tt (review/review.toml, about 20 minutes); prints both words, the reading and the CPU time |
+| make gradient | the 2.0 pF reading's shift for a threshold gradient of 1 uV/um along x and along y across the matched source and sink fingers at their drawn positions, at tt (review/review.toml), beside the arrangement before the fingers were split |
 
 CI runs `.ci/run`, which installs pytest and numpy and calls `make test`.
 doc/cost.rst gives the CPU time of every deck.
