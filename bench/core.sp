@@ -28,15 +28,18 @@ XMBNB  nc_mid vbnc 0      0    sky130_fd_pr__nfet_01v8     W=0.5  L=20  ad=0.145
 * ----------------------------------------------------------------------------
 * Controls at the rails
 * ----------------------------------------------------------------------------
-* Both oscillators charge, and the sensor is in test mode.
+* The source and the sink both feed each node, and the sensor is in test
+* mode. Only the difference of the two currents then flows through the
+* sense switch. A sense switch that carries the whole ramp current acts
+* as a common-gate stage, and the port then reads its capacitor 4% high.
 Vup_s    up_s   0  {vsup}
 Vup_bs   up_bs  0  0
-Vdn_s    dn_s   0  0
-Vdn_bs   dn_bs  0  {vsup}
+Vdn_s    dn_s   0  {vsup}
+Vdn_bs   dn_bs  0  0
 Vup_r    up_r   0  {vsup}
 Vup_br   up_br  0  0
-Vdn_r    dn_r   0  0
-Vdn_br   dn_br  0  {vsup}
+Vdn_r    dn_r   0  {vsup}
+Vdn_br   dn_br  0  0
 Vtsel    tsel   0  {vsup}
 Vtstep   tstep  0  {tstep_on * vsup}
 Vhold    vhold  0  {0.46 * vsup}

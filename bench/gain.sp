@@ -1,24 +1,24 @@
 tinycapratio gain: 0.2 pF test step against the drawn reference
 * ----------------------------------------------------------------------------
-* gain.sp  test mode, then the step MIM added
+* gain.sp  test mode, then the step MIM added, each from en low
 * ----------------------------------------------------------------------------
-* One run in test mode, with tstep raised at 3.14 us. Each state is read
-* over four periods after two discarded, and the extraction needs one
-* more rising edge of each oscillator before the state ends. Worst
-* periods, with 300 fF of C_p + C_d on a MIM path and 3% of bias error:
+* Each state is its own run from en low, with tsel and tstep switching as
+* en rises, as the counter switches them from the state before. Test mode
+* follows a normal conversion (tsel 0 to 1), and the step follows test
+* mode (tsel held at 1, tstep 0 to 1). Each run is read over two windows
+* of three periods after two discarded, and the extraction needs one more
+* rising edge of each oscillator, which comes about 10.05 periods after
+* en. Each run ends 10.3 worst periods after en. Worst periods, with 300 fF
+* of C_p + C_d on a MIM path and 3% of bias error:
 *
-*   state              worst case                  period
-*   test MIM           2.57 pF at ss_cold, 1.62 V  378 ns
-*   test MIM and step  2.80 pF at ss_cold, 1.62 V  411 ns
-*
-* The step is raised 8.3 worst periods after en, and the run ends 8.8
-* worst periods later, because the period that holds the change can be
-* up to half a period longer.
+*   run                worst case                  period  stop
+*   test MIM           2.57 pF at ss_cold, 1.62 V  378 ns  3.9 us
+*   test MIM and step  2.80 pF at ss_cold, 1.62 V  411 ns  4.24 us
 
 .include fixture.sp
-.param tsel_on=1 t_en=1n
-.param t_tstep=3.14u tstep_after=1
-.csparam change_tstep={t_tstep}
+.param t_en=1n
+.param tsel_on=0 t_tsel=1n  tsel_after=1
+.param tstep_on=0 t_tstep=1n tstep_after=0
 Vsupply supply 0 DC {vsup}
 
 .control
@@ -26,11 +26,18 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(osc_s) v(osc_r)
-tran 0.5n 6.76u 0 1n
-rusage time
-wrdata gain.txt v(osc_s) v(osc_r)
 
-* change time for the post step
-echo "t_tstep = $&change_tstep" > changes.txt
+* test MIM, tsel raised with en
+tran 0.5n 3.9u 0 1n
+rusage time
+wrdata test.txt v(osc_s) v(osc_r)
+
+* test MIM and step, tstep raised with en
+alterparam tsel_on=1
+alterparam tstep_after=1
+reset
+tran 0.5n 4.24u 0 1n
+rusage time
+wrdata step.txt v(osc_s) v(osc_r)
 .endc
 .end

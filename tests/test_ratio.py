@@ -375,6 +375,114 @@ def test_supply_shift_prints_its_magnitude(low, high):
     assert float(value) == pytest.approx(8.0, rel=1e-5)
 
 
+@pytest.mark.parametrize("order", [("supply_low.txt", "supply_peak.txt", "supply_high.txt"),
+                                   ("supply_high.txt", "supply_low.txt", "supply_peak.txt"),
+                                   ("supply_peak.txt", "supply_high.txt", "supply_low.txt")])
+def test_supply_excursion_over_three_supplies(order):
+    # 2008, 2010 and 2000 fF: the middle reading sets the top, so the ends
+    # alone would read 8 fF, not 10
+    figures = ratio.figures_supply([1.62, 1.8, 1.98], {"2p0": [case(name) for name in order]}, 4)
+    assert figures["shift_2p0_ff"] == pytest.approx(10.0, rel=1e-6)
+    expected = {"supply_low.txt": 2008.0, "supply_peak.txt": 2010.0, "supply_high.txt": 2000.0}
+    for tag, name in zip(("1v62", "1v8", "1v98"), order):
+        assert figures[f"reading_2p0_{tag}_ff"] == pytest.approx(expected[name], rel=1e-9)
+
+
+def test_supply_command_line_prints_readings_and_excursions():
+    result = run("--periods", "4", "supply", "--supplies", "1.62", "1.8", "1.98",
+                 "--electrode", "2p0", "supply_low.txt", "supply_peak.txt", "supply_high.txt",
+                 "--electrode", "3p2", "supply_high.txt", "ratio_1p0.txt", "ratio_1p05.txt")
+    assert result.returncode == 0, result.stderr
+    lines = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    assert lines["shift_2p0_ff"] == pytest.approx(10.0, rel=1e-5)
+    assert lines["shift_3p2_ff"] == pytest.approx(100.0, rel=1e-5)
+    assert lines["reading_2p0_1v8_ff"] == pytest.approx(2010.0, rel=1e-6)
+    assert lines["reading_3p2_1v98_ff"] == pytest.approx(2100.0, rel=1e-6)
+    assert len(lines) == 8
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (["--supplies", "1.62", "1.8", "1.98", "--electrode", "2p0", "supply_low.txt", "supply_high.txt"], "2 runs for 3 supplies"),
+    (["--supplies", "1.62", "1.62", "--electrode", "2p0", "supply_low.txt", "supply_high.txt"], "two or more different"),
+    (["--supplies", "1.62", "--electrode", "2p0", "supply_low.txt"], "two or more different"),
+    (["--supplies", "1.62", "1.98", "--electrode", "2p0", "supply_low.txt", "missing.txt"], "cannot read"),
+    (["--supplies", "1.62", "1.98", "--electrode", "2p0", "supply_low.txt", "garbled.txt"], "not a number"),
+    (["--supplies", "1.62", "1.98", "--electrode", "2p0", "supply_low.txt", "supply_high.txt",
+      "--electrode", "2p0", "supply_low.txt", "supply_high.txt"], "given twice"),
+])
+def test_supply_bad_input_fails(arguments, words):
+    result = run("--periods", "4", "supply", *arguments)
+    assert result.returncode != 0
+    assert words in result.stderr
+    assert "shift_" not in result.stdout
+
+
+def test_supply_needs_its_arguments():
+    assert run("--periods", "4", "supply", "--electrode", "2p0", "supply_low.txt").returncode != 0
+    assert run("--periods", "4", "supply", "--supplies", "1.62", "1.98").returncode != 0
+
+
+# Gain and step over two windows
+
+@pytest.mark.parametrize("name, late, shift", [("gain_late.txt", 1.1, 1.1), ("gain_drop.txt", 0.0, -1.1)])
+def test_gain_second_window(name, late, shift):
+    figures = ratio.figures_gain(case("ratio_1p0.txt"), case(name), 4, windows=2)
+    first = 1.1 if name == "gain_drop.txt" else 0.0
+    assert figures["step_error_pct"] == pytest.approx(first, abs=1e-6)
+    assert figures["step_error_late_pct"] == pytest.approx(late, abs=1e-6)
+    assert figures["window_shift_pct"] == pytest.approx(shift, abs=1e-6)
+    # one window prints no late figure
+    assert set(ratio.figures_gain(case("ratio_1p0.txt"), case(name), 4)) == {"step_ratio", "step_error_pct"}
+
+
+def test_step_second_window():
+    figures = ratio.figures_step(case("ratio_1p0.txt"), case("ratio_1p05.txt"), case("ratio_1p0.txt"),
+                                 case("gain_late.txt"), 100.0, 4, 0.5, windows=2)
+    assert figures["scaled_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["scaled_mim_error_pct"] == pytest.approx(-50.0, rel=1e-9)
+    # late: 0.05 against a step of 0.1011
+    assert figures["scaled_error_late_pct"] == pytest.approx((0.1 / 0.1011 - 1) * 100, rel=1e-6)
+    assert figures["scaled_mim_error_late_pct"] == pytest.approx((0.05 / 0.1011 - 1) * 100, rel=1e-6)
+    assert figures["window_shift_pct"] == pytest.approx((0.1 / 0.1011 - 1) * 100, rel=1e-6)
+
+    # a doubled electrode step shows in both windows
+    doubled = ratio.figures_step(case("ratio_1p0.txt"), case("ratio_1p1.txt"), case("ratio_1p0.txt"),
+                                 case("ratio_1p1.txt"), 100.0, 4, windows=2)
+    assert doubled["scaled_error_pct"] == pytest.approx(100.0, rel=1e-9)
+    assert doubled["scaled_error_late_pct"] == pytest.approx(100.0, rel=1e-9)
+    assert abs(doubled["window_shift_pct"]) < 1e-6
+
+
+def test_second_window_must_fit_in_every_run():
+    # ratio_1p1.txt has 14 sensor edges, and two windows of six need 16
+    with pytest.raises(ratio.WaveformError, match="needed|slack"):
+        ratio.figures_gain(case("ratio_1p0.txt"), case("ratio_1p1.txt"), 6, windows=2)
+    with pytest.raises(ratio.WaveformError, match="window length"):
+        ratio.figures_gain(case("ratio_1p0.txt"), case("ratio_1p1.txt"), None, windows=2)
+    with pytest.raises(ratio.WaveformError, match="one or two"):
+        ratio.figures_step(case("ratio_1p0.txt"), case("ratio_1p05.txt"), case("ratio_1p0.txt"),
+                           case("ratio_1p1.txt"), 100.0, 4, windows=3)
+
+
+def test_two_windows_on_the_command_line(tmp_path):
+    result = run("--periods", "4", "gain", "ratio_1p0.txt", "gain_late.txt", "--windows", "2")
+    assert result.returncode == 0, result.stderr
+    lines = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    assert lines["window_shift_pct"] == pytest.approx(1.1, rel=1e-4)
+
+    mim = tmp_path / "mim.txt"
+    mim.write_text("mim_factor = 1.0\n")
+    result = run("--periods", "4", "step", "ratio_1p0.txt", "ratio_1p05.txt", "ratio_1p0.txt", "gain_late.txt",
+                 "--mim-factor", str(mim), "--windows", "2")
+    assert result.returncode == 0, result.stderr
+    lines = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    assert lines["scaled_mim_error_late_pct"] == pytest.approx((0.1 / 0.1011 - 1) * 100, rel=1e-4)
+
+    result = run("--periods", "4", "gain", "ratio_1p0.txt", "garbled.txt", "--windows", "2")
+    assert result.returncode != 0
+    assert "window_shift_pct" not in result.stdout
+
+
 # Gain and step in one run
 
 def test_gain_from_one_run_with_a_mode_change():

@@ -55,3 +55,24 @@ def test_missing_run_fails(tmp_path):
     write_pair(tmp_path / "low_2p0.txt", 300e-9, 310e-9)
     with pytest.raises(Exception, match="low_3p2.txt"):
         supply_split.split(tmp_path, "low")
+
+
+def test_three_supplies_print_shift_and_excursion(tmp_path, capsys):
+    # electrode C_p + C_d of 100, 160 and 120 fF at 1.62, 1.8 and 1.98 V
+    for end, electrode_ff in (("low", 100.0), ("mid", 160.0), ("high", 120.0)):
+        reference = SLOPE * (2.0e-12 + 130e-15)
+        write_pair(tmp_path / f"{end}_2p0.txt", SLOPE * (2.0e-12 + electrode_ff * 1e-15), reference)
+        write_pair(tmp_path / f"{end}_3p2.txt", SLOPE * (3.2e-12 + electrode_ff * 1e-15), reference)
+    assert supply_split.main(["supply_split.py", str(tmp_path)]) == 0
+    line = next(line for line in capsys.readouterr().out.splitlines() if line.startswith("electrode_ff"))
+    words = line.split()
+    assert float(words[words.index("shift") + 1]) == pytest.approx(20.0, abs=0.01)
+    assert float(words[words.index("excursion") + 1]) == pytest.approx(60.0, abs=0.01)
+
+
+def test_missing_middle_run_fails(tmp_path, capsys):
+    for end in ("low", "high"):
+        write_pair(tmp_path / f"{end}_2p0.txt", 300e-9, 310e-9)
+        write_pair(tmp_path / f"{end}_3p2.txt", 480e-9, 310e-9)
+    assert supply_split.main(["supply_split.py", str(tmp_path)]) == 2
+    assert "mid_2p0.txt" in capsys.readouterr().err

@@ -284,10 +284,32 @@ def figures_offset(path, periods, discard=DISCARD):
     return {"ratio": result["ratio"], "ratio_error_pct": (result["ratio"] - 1) * 100}
 
 
-def figures_gain(test, test_step, periods):
-    """Test step against the drawn reference: (R_step - R_test) against 0.1."""
-    step = measure_span(test_step, periods)["ratio"] - measure_span(test, periods)["ratio"]
+def _late(span, periods):
+    """Ratio over the window of 'periods' that follows the first one."""
+    if periods is None:
+        raise WaveformError("a window length in periods is needed for a second window")
+    span = Span(span) if isinstance(span, str) else span
+    return measure(span.path, periods, DISCARD + periods, span.after, span.before)["ratio"]
+
+
+def _gain(test, test_step):
+    step = test_step - test
     return {"step_ratio": step, "step_error_pct": (step / (STEP_PF / REFERENCE_PF) - 1) * 100}
+
+
+def figures_gain(test, test_step, periods, windows=1):
+    """Test step against the drawn reference: (R_step - R_test) against 0.1.
+
+    With two windows the figure is also read over the window that follows
+    the first, and window_shift_pct is the late error less the first."""
+    if windows not in (1, 2):
+        raise WaveformError(f"{windows} windows: one or two are read")
+    figures = _gain(measure_span(test, periods)["ratio"], measure_span(test_step, periods)["ratio"])
+    if windows == 2:
+        late = _gain(_late(test, periods), _late(test_step, periods))
+        figures["step_error_late_pct"] = late["step_error_pct"]
+        figures["window_shift_pct"] = late["step_error_pct"] - figures["step_error_pct"]
+    return figures
 
 
 def read_values(path):
@@ -328,22 +350,38 @@ def read_mim_factor(path):
     return values["mim_factor"]
 
 
-def figures_step(base, raised, test, test_step, raised_ff, periods, mim_factor=None):
-    """Electrode step in units of the on-chip test step, against its drawn size.
-
-    The step MIM follows the kit's cap corner and the electrode does not, so
-    the scaled step reads 1 / mim_factor of its size. Where the factor is
-    given, that corner is multiplied back out."""
-    electrode = measure_span(raised, periods)["ratio"] - measure_span(base, periods)["ratio"]
-    step = measure_span(test_step, periods)["ratio"] - measure_span(test, periods)["ratio"]
+def _scaled(ratios, raised_ff, mim_factor):
+    base, raised, test, test_step = ratios
+    step = test_step - test
     if step <= 0:
         raise WaveformError("the test step does not lengthen the period")
-    scaled_ff = electrode / step * STEP_PF * 1e3
+    scaled_ff = (raised - base) / step * STEP_PF * 1e3
     figures = {"scaled_ff": scaled_ff, "scaled_error_pct": (scaled_ff / raised_ff - 1) * 100}
     if mim_factor is not None:
         figures["mim_factor"] = mim_factor
         figures["scaled_mim_ff"] = scaled_ff * mim_factor
         figures["scaled_mim_error_pct"] = (scaled_ff * mim_factor / raised_ff - 1) * 100
+    return figures
+
+
+def figures_step(base, raised, test, test_step, raised_ff, periods, mim_factor=None, windows=1):
+    """Electrode step in units of the on-chip test step, against its drawn size.
+
+    The step MIM follows the kit's cap corner and the electrode does not, so
+    the scaled step reads 1 / mim_factor of its size. Where the factor is
+    given, that corner is multiplied back out. With two windows the errors
+    are also read over the window that follows the first, and
+    window_shift_pct is the late scaled error less the first."""
+    if windows not in (1, 2):
+        raise WaveformError(f"{windows} windows: one or two are read")
+    runs = (base, raised, test, test_step)
+    figures = _scaled([measure_span(run, periods)["ratio"] for run in runs], raised_ff, mim_factor)
+    if windows == 2:
+        late = _scaled([_late(run, periods) for run in runs], raised_ff, mim_factor)
+        figures["scaled_error_late_pct"] = late["scaled_error_pct"]
+        if mim_factor is not None:
+            figures["scaled_mim_error_late_pct"] = late["scaled_mim_error_pct"]
+        figures["window_shift_pct"] = late["scaled_error_pct"] - figures["scaled_error_pct"]
     return figures
 
 
@@ -355,6 +393,31 @@ def figures_shift(low, high, name, periods, low_periods=None):
     low_window = periods if low_periods is None else low_periods
     shift = reading_pf(measure_span(high, periods)["ratio"]) - reading_pf(measure_span(low, low_window)["ratio"])
     return {name: abs(shift) * 1e3}
+
+
+def supply_tag(volts):
+    """1.62 -> '1v62', 1.8 -> '1v8'."""
+    return f"{volts:.2f}".replace(".", "v").rstrip("0")
+
+
+def figures_supply(supplies, electrodes, periods):
+    """Readings of each electrode at each supply, and the largest excursion.
+
+    electrodes maps a name (2p0) to one run for each supply, in the order
+    of supplies. shift_NAME_ff is the largest reading less the smallest."""
+    if len(supplies) < 2 or len(set(supplies)) != len(supplies):
+        raise WaveformError(f"supplies {', '.join(f'{value:g}' for value in supplies)}: two or more different ones are needed")
+    if not electrodes:
+        raise WaveformError("no electrode")
+    figures = {}
+    for name, runs in electrodes.items():
+        if len(runs) != len(supplies):
+            raise WaveformError(f"electrode {name}: {len(runs)} runs for {len(supplies)} supplies")
+        readings = [reading_pf(measure_span(run, periods)["ratio"]) * 1e3 for run in runs]
+        for volts, reading in zip(supplies, readings):
+            figures[f"reading_{name}_{supply_tag(volts)}_ff"] = reading
+        figures[f"shift_{name}_ff"] = max(readings) - min(readings)
+    return figures
 
 
 def figures_ripple(cases, periods, ripple_hz=RIPPLE_HZ):
@@ -485,6 +548,7 @@ def main(argv=None):
     gain = commands.add_parser("gain")
     gain.add_argument("test")
     gain.add_argument("test_step")
+    gain.add_argument("--windows", type=int, default=1, help="windows of --periods read one after another (1 or 2)")
 
     step = commands.add_parser("step")
     step.add_argument("base")
@@ -493,10 +557,16 @@ def main(argv=None):
     step.add_argument("test_step")
     step.add_argument("--raised-ff", type=float, default=100.0)
     step.add_argument("--mim-factor", metavar="FILE", help="file with the line 'mim_factor = X'")
+    step.add_argument("--windows", type=int, default=1, help="windows of --periods read one after another (1 or 2)")
 
     shift = commands.add_parser("shift")
     shift.add_argument("--pair", nargs=3, action="append", required=True, metavar=("NAME", "LOW", "HIGH"))
     shift.add_argument("--low-periods", type=int, help="window of the LOW run (default: --periods)")
+
+    supply = commands.add_parser("supply")
+    supply.add_argument("--supplies", nargs="+", type=float, required=True, metavar="VOLTS")
+    supply.add_argument("--electrode", nargs="+", action="append", required=True, metavar="NAME FILE",
+                        help="electrode name (2p0) and its run at each supply")
 
     ripple = commands.add_parser("ripple")
     ripple.add_argument("--case", nargs="+", action="append", required=True,
@@ -530,11 +600,19 @@ def main(argv=None):
         elif options.command == "offset":
             figures = figures_offset(path(options.file), options.periods, options.discard)
         elif options.command == "gain":
-            figures = figures_gain(span(options.test), span(options.test_step), options.periods)
+            figures = figures_gain(span(options.test), span(options.test_step), options.periods, options.windows)
         elif options.command == "step":
             factor = None if options.mim_factor is None else read_mim_factor(path(options.mim_factor))
             figures = figures_step(span(options.base), span(options.raised), span(options.test),
-                                   span(options.test_step), options.raised_ff, options.periods, factor)
+                                   span(options.test_step), options.raised_ff, options.periods, factor,
+                                   options.windows)
+        elif options.command == "supply":
+            electrodes = {}
+            for words in options.electrode:
+                if words[0] in electrodes:
+                    raise WaveformError(f"--electrode {words[0]} is given twice")
+                electrodes[words[0]] = [span(name) for name in words[1:]]
+            figures = figures_supply(options.supplies, electrodes, options.periods)
         elif options.command == "ripple":
             cases = []
             for words in options.case:

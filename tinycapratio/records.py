@@ -13,9 +13,15 @@ datasheet's curves.
 The supply prediction scales the swing with the supply, and takes the
 comparator's input capacitance, trip points and delay and the latch's delay
 from their block runs at each supply end. The currents stay at the corner's
-values, because the bench bias holds them. The ripple prediction
-is the coherent worst case, a swing error equal to the tap ripple, without
-the comparator's own supply rejection.
+values, because the bench bias holds them. The block runs give trip points
+and delays at the two supply ends only, so between the ends, 1.8 V
+included, the model interpolates them linearly in supply. The comparator's
+input capacitance is also run at 1.8 V and is interpolated between the
+supplies that it was run at. The supply record sets the model's readings
+at 1.62, 1.8 and 1.98 V beside the supply bench's, and the model's
+excursion, the largest reading less the smallest, beside the row's. The
+ripple prediction is the coherent worst case, a swing error equal to the
+tap ripple, without the comparator's own supply rejection.
 """
 
 import argparse
@@ -23,12 +29,16 @@ import csv
 import dataclasses
 import json
 import os
+import re
 import sys
 
 from . import model
 
 CORNERS   = ("tt", "ss_cold", "ff_hot")
 SUPPLIES  = (1.62, 1.98)
+SUPPLY_POINTS = (1.62, 1.8, 1.98)
+CURVE_POINTS  = 13
+ELECTRODES    = (2.0, 3.2)
 SWEEP_PF  = (2.0, 2.3, 2.6, 2.9, 3.2)
 PERIOD_COUNTS = (8, 16, 32, 64, 128, 256, 512)
 
@@ -63,12 +73,27 @@ def transistor_figures(spec):
         raise RecordError(f"{path}: cannot read the transistor figures ({error})") from None
 
 
+def _between(supply, low, high, low_value, high_value):
+    return low_value + (high_value - low_value) * (supply - low) / (high - low)
+
+
 def input_capacitance(record, supply, fast):
+    """The comparator's input capacitance at a supply, interpolated linearly
+    between the supplies that its block run covers where it has no run at
+    that supply."""
     name = "c_in_{}{}_ff".format("fast_" if fast else "", _supply_tag(supply))
-    try:
-        return record["comparator_input_ff"][name] * 1e-15
-    except KeyError:
-        raise RecordError(f"model.json at {record.get('corner')}: no {name}") from None
+    inputs = record.get("comparator_input_ff", {})
+    if name in inputs:
+        return inputs[name] * 1e-15
+    prefix = "c_in_fast_" if fast else "c_in_"
+    known = sorted((volts, inputs[key]) for volts in SUPPLY_POINTS
+                   for key in [f"{prefix}{_supply_tag(volts)}_ff"] if key in inputs)
+    below = [point for point in known if point[0] < supply]
+    above = [point for point in known if point[0] > supply]
+    if not below or not above:
+        raise RecordError(f"model.json at {record.get('corner')}: no {name}")
+    (low, low_value), (high, high_value) = below[-1], above[0]
+    return _between(supply, low, high, low_value, high_value) * 1e-15
 
 
 def _supply_tag(supply):
@@ -107,35 +132,91 @@ def linearity(sensor, reference, record):
 
 
 def at_supply(osc, record, supply):
-    """The oscillator at a supply end: swing scaled with the supply, and the
-    comparator's trip points and delays and the latch's delays taken there."""
+    """The oscillator at a supply: swing scaled with the supply, and the
+    comparator's trip points and delays and the latch's delays taken from
+    their block runs at the supply ends. Between the ends each of them is
+    interpolated linearly in supply, because the block runs cover the ends
+    only."""
     ends = record.get("supply_ends", {})
-    if supply not in SUPPLIES:
-        raise RecordError(f"no block figures at {supply} V")
-    side = "low" if supply == SUPPLIES[0] else "high"
-    suffix = _supply_tag(supply)
-    names = [f"td_h_{side}_ns", f"td_l_{side}_ns", f"trip_h_{side}_mv", f"trip_l_{side}_mv",
-             f"delay_reset_{suffix}_ns", f"delay_set_{suffix}_ns"]
-    missing = [name for name in names if name not in ends]
+    low, high = SUPPLIES
+    if not low <= supply <= high:
+        raise RecordError(f"no block figures at {supply} V, outside {low} to {high} V")
+    names = {}
+    for side, volts in (("low", low), ("high", high)):
+        suffix = _supply_tag(volts)
+        names[side] = [f"td_h_{side}_ns", f"td_l_{side}_ns", f"trip_h_{side}_mv", f"trip_l_{side}_mv",
+                       f"delay_reset_{suffix}_ns", f"delay_set_{suffix}_ns"]
+    needed = names["low"] + names["high"] if low < supply < high else names["low" if supply == low else "high"]
+    missing = [name for name in needed if name not in ends]
     if missing:
         raise RecordError(f"model.json at {record.get('corner')}: no {', '.join(missing)}")
+    if supply == low:
+        values = [ends[name] for name in names["low"]]
+    elif supply == high:
+        values = [ends[name] for name in names["high"]]
+    else:
+        values = [_between(supply, low, high, ends[at_low], ends[at_high])
+                  for at_low, at_high in zip(names["low"], names["high"])]
+    td_h, td_l, trip_h, trip_l, delay_reset, delay_set = values
     return dataclasses.replace(osc,
                                swing=osc.swing * supply / record["vdd"],
-                               trip_high=ends[names[2]] * 1e-3,
-                               trip_low=ends[names[3]] * 1e-3,
-                               delay_high=(ends[names[0]] + ends[names[4]]) * 1e-9,
-                               delay_low=(ends[names[1]] + ends[names[5]]) * 1e-9)
+                               trip_high=trip_h * 1e-3,
+                               trip_low=trip_l * 1e-3,
+                               delay_high=(td_h + delay_reset) * 1e-9,
+                               delay_low=(td_l + delay_set) * 1e-9)
+
+
+def supply_reading(sensor, reference, record, electrode_pf, supply):
+    """Reading of an electrode at a supply, in F."""
+    trial = at_supply(with_electrode(sensor, record, electrode_pf, supply), record, supply)
+    own = input_capacitance(record, record["vdd"], True)
+    base = dataclasses.replace(reference, parasitic=reference.parasitic - own + input_capacitance(record, supply, True))
+    return model.reading(trial, at_supply(base, record, supply))
 
 
 def supply_shift(sensor, reference, record, electrode_pf):
     """Reading at 1.98 V less reading at 1.62 V, in F."""
-    readings = []
-    for supply in SUPPLIES:
-        trial = at_supply(with_electrode(sensor, record, electrode_pf, supply), record, supply)
-        own = input_capacitance(record, record["vdd"], True)
-        base = dataclasses.replace(reference, parasitic=reference.parasitic - own + input_capacitance(record, supply, True))
-        readings.append(model.reading(trial, at_supply(base, record, supply)))
-    return readings[1] - readings[0]
+    low, high = (supply_reading(sensor, reference, record, electrode_pf, supply) for supply in SUPPLIES)
+    return high - low
+
+
+def supply_excursion(sensor, reference, record, electrode_pf):
+    """Largest reading less smallest at the supply bench's three supplies, in F."""
+    readings = [supply_reading(sensor, reference, record, electrode_pf, supply) for supply in SUPPLY_POINTS]
+    return max(readings) - min(readings)
+
+
+def supply_curve(sensor, reference, record, electrode_pf, points=CURVE_POINTS):
+    """(supply, reading in F) from one supply end to the other."""
+    low, high = SUPPLIES
+    supplies = [low + (high - low) * index / (points - 1) for index in range(points)]
+    return [(supply, supply_reading(sensor, reference, record, electrode_pf, supply)) for supply in supplies]
+
+
+def transistor_readings(spec, corner):
+    """{(electrode, supply): reading in fF} that the supply bench printed at a
+    corner, or None where the run has no supply folder at that corner."""
+    folder = os.path.join(spec, "supply", corner)
+    if not os.path.isdir(folder):
+        return None
+    path = os.path.join(folder, "post.log")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise RecordError(f"{path}: cannot read the supply readings ({error.strerror})") from None
+    readings = {}
+    for electrode in ELECTRODES:
+        for supply in SUPPLY_POINTS:
+            name = f"reading_{electrode:.1f}_{_supply_tag(supply)}_ff".replace(".", "p", 1)
+            found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+            if len(found) != 1:
+                raise RecordError(f"{path}: {'no' if not found else 'more than one'} line {name} = ...")
+            try:
+                readings[(electrode, supply)] = float(found[0])
+            except ValueError:
+                raise RecordError(f"{path}: not a number in {name} = {found[0]}") from None
+    return readings
 
 
 def ripple_shift(sensor, reference, record):
@@ -145,7 +226,7 @@ def ripple_shift(sensor, reference, record):
     return model.reading(sensor, reference) * record["tap_ripple_uv_pp"] * 1e-6 / model.effective_swing(sensor)
 
 
-def tables(corners, figures):
+def tables(corners, figures, spec=None):
     lines = ["# Model records", "",
              "Reading of the electrode from 2.0 to 3.2 pF, and its distance from the line through both ends (fF).", "",
              "| Electrode (pF) | " + " | ".join(f"{corner} reading | {corner} off line" for corner in CORNERS) + " |",
@@ -161,17 +242,33 @@ def tables(corners, figures):
         cells = [f"{model.resolution_terms(s, r, periods)['total'] * 1e15:.2f}" for s, r, _ in corners.values()]
         lines.append(f"| {periods} | " + " | ".join(cells) + " |")
 
-    lines += ["", "Supply shift from 1.62 to 1.98 V and ripple shift, model against transistors (fF).", "",
+    lines += ["", "Reading against supply, model against the supply bench (fF). Between 1.62 and 1.98 V, 1.8 V "
+              "included, the model's comparator trip points and delays and latch delays are interpolated linearly "
+              "between their block runs at the two ends.", "",
+              "| Electrode (pF) | Supply (V) | " + " | ".join(f"{corner} model | {corner} transistors" for corner in CORNERS)
+              + " |", "|---" * (2 + 2 * len(CORNERS)) + "|"]
+    measured = {corner: transistor_readings(spec, corner) for corner in CORNERS} if spec else {}
+    for electrode in ELECTRODES:
+        for supply in SUPPLY_POINTS:
+            cells = []
+            for corner, (sensor, reference, record) in corners.items():
+                points = measured.get(corner)
+                cells.append(f"{supply_reading(sensor, reference, record, electrode, supply) * 1e15:.1f} | "
+                             + ("not run" if points is None else f"{points[(electrode, supply)]:.1f}"))
+            lines.append(f"| {electrode:.1f} | {supply:.2f} | " + " | ".join(cells) + " |")
+
+    lines += ["", "Supply shift, the largest reading less the smallest at 1.62, 1.8 and 1.98 V, and ripple shift, "
+              "model against transistors (fF).", "",
               "| Figure | " + " | ".join(f"{corner} model | {corner} transistors" for corner in CORNERS) + " |",
               "|---" * (1 + 2 * len(CORNERS)) + "|"]
     for label, row, shift in (
-            ("Supply shift, 2.0 pF", "supply_2p0", lambda s, r, rec: supply_shift(s, r, rec, 2.0)),
-            ("Supply shift, 3.2 pF", "supply_3p2", lambda s, r, rec: supply_shift(s, r, rec, 3.2)),
+            ("Supply shift, 2.0 pF", "supply_2p0", lambda s, r, rec: supply_excursion(s, r, rec, 2.0)),
+            ("Supply shift, 3.2 pF", "supply_3p2", lambda s, r, rec: supply_excursion(s, r, rec, 3.2)),
             ("Ripple shift, 2.0 pF", "ripple", ripple_shift)):
         cells = []
         for corner, (sensor, reference, record) in corners.items():
             measured = figures.get((row, corner))
-            cells.append(f"{shift(sensor, reference, record) * 1e15:+.2f} | "
+            cells.append(f"{shift(sensor, reference, record) * 1e15:.2f} | "
                          + ("not run" if measured is None else f"{measured:.2f}"))
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
@@ -215,14 +312,25 @@ def plots(corners, figures, spec, folder):
     figure.savefig(os.path.join(folder, "curve_resolution.png"))
     plt.close(figure)
 
-    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
-    values = [2.0, 2.3, 2.6, 2.9, 3.2]
-    for corner, (sensor, reference, record) in corners.items():
-        axis.plot(values, [supply_shift(sensor, reference, record, value) * 1e15 for value in values], marker="o", label=corner)
-    axis.set_xlabel("Electrode (pF)")
-    axis.set_ylabel("Shift, 1.62 to 1.98 V (fF, model)")
-    axis.grid(True, alpha=0.3)
-    axis.legend()
+    # Each curve and each set of points is drawn from its own 1.62 V
+    # reading, because the model's absolute reading sits tens of fF from
+    # the channel's and would hide the few fF that the supply moves.
+    figure, axes = plt.subplots(1, len(ELECTRODES), figsize=(7, 3.2), dpi=100, sharey=True)
+    for axis, electrode in zip(axes, ELECTRODES):
+        for corner, (sensor, reference, record) in corners.items():
+            curve = supply_curve(sensor, reference, record, electrode)
+            line, = axis.plot([supply for supply, _ in curve], [(reading - curve[0][1]) * 1e15 for _, reading in curve],
+                              label=f"{corner}, model")
+            points = transistor_readings(spec, corner)
+            if points is not None:
+                start = points[(electrode, SUPPLY_POINTS[0])]
+                axis.plot(SUPPLY_POINTS, [points[(electrode, supply)] - start for supply in SUPPLY_POINTS], marker="x",
+                          markersize=8, linestyle="none", color=line.get_color(), label=f"{corner}, transistors")
+        axis.set_title(f"{electrode:.1f} pF", fontsize=9)
+        axis.set_xlabel("Supply (V)")
+        axis.grid(True, alpha=0.3)
+    axes[0].set_ylabel("Reading from its 1.62 V value (fF)")
+    axes[-1].legend(fontsize=6, ncol=2)
     figure.tight_layout()
     figure.savefig(os.path.join(folder, "curve_supply.png"))
     plt.close(figure)
@@ -254,7 +362,7 @@ def main(argv=None):
     try:
         corners = load(options.spec)
         figures = transistor_figures(options.spec)
-        text = tables(corners, figures)
+        text = tables(corners, figures, options.spec)
         if options.plots:
             plots(corners, figures, options.spec, options.plots)
     except RecordError as error:

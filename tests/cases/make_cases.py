@@ -161,6 +161,16 @@ step_rises = test_rises + edges([1.3 * REFERENCE] + [1.1 * REFERENCE] * 10, test
 write("gain_modes.txt", pulses(step_rises), pulses(edges([REFERENCE] * 26)),
       "ratio 1.0 until 3.3 us, then one odd period and ratio 1.1")
 
+# supply middle reading above both ends, 10 fF over the lower one
+write("supply_peak.txt", *pair(1.005), "reading 2010 fF (ratio 1.005)")
+
+# two windows of four periods: the step's ratio moves by 1.1% of the
+# 0.1 step after the first window
+write("gain_late.txt", pulses(edges([1.1 * REFERENCE] * 6 + [1.10110 * REFERENCE] * 8)),
+      pulses(edges([REFERENCE] * 18)), "ratio 1.1 over periods 3 to 6, 1.1011 over periods 7 to 10")
+write("gain_drop.txt", pulses(edges([1.10110 * REFERENCE] * 6 + [1.1 * REFERENCE] * 8)),
+      pulses(edges([REFERENCE] * 18)), "ratio 1.1011 over periods 3 to 6, 1.1 over periods 7 to 10")
+
 # ----------------------------------------------------------------------------
 # Coherent ripple
 # ----------------------------------------------------------------------------

@@ -111,7 +111,7 @@ The make targets are listed in the table below.
 | make test | regenerates the test cases, runs pytest, then `signoff run` on each configuration in signoff/, then make cost |
 | make cost | the CPU time of every deck of the last sign-off runs, read from their run logs |
 | make bench BENCH=model CORNER=tt | the block runs, the model filled from them and its check against a 2.0 pF channel run at one corner |
-| make records | from the last sign-off run: linearity from 2.0 to 3.2 pF, resolution against periods, and the supply and ripple shifts that the model predicts beside the transistor figures, in build/records/records.md |
+| make records | from the last sign-off run: linearity from 2.0 to 3.2 pF, resolution against periods, the readings at 1.62, 1.8 and 1.98 V, and the supply and ripple shifts that the model predicts beside the transistor figures, in build/records/records.md |
 | make plots | the same, and the datasheet's curves in doc/ (needs matplotlib) |
 | make review | the design review runs at tt: coupling, pulling, lock, mode change, taps, timestep and beat |
 | make crossings | the block benches of review/crossings.toml at tt and at each crossing corner, collected in build/crossings/table.md |
