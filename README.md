@@ -101,7 +101,7 @@ The make targets are listed in the table below.
 
 | Target | What it does |
 |---|---|
-| make layout | draws tcr_core into build/gds/tcr_core.gds and doc/tcr_core_layout.png |
+| make layout | draws tcr_core into build/gds/tcr_core.gds and doc/tcr_core_layout.png, with the gate positions of the matched fingers in build/gds/tcr_core_positions.json |
 | make sim | channel and counter reading a 2.6 pF electrode at tt; prints both words, the reading error, both periods and the settling shift |
 | make cosim | compiles the counter in its bench wrapper (bench/counter_cosim.sv) with Icarus into build/cosim, one file for each period count that a deck runs |
 | make bench BENCH=gain CORNER=ss_cold | one bench at one corner |
