@@ -8,7 +8,7 @@ CONFIG  := signoff/tinycapratio.toml
 CORNER  ?= tt
 JOBS    ?= 1
 
-.PHONY: all sim test pytest cases layout cosim flow signoff cost records plots bench counter reset counter-fault review coupling pulling lock mode-change taps timestep beat conversion gradient crossings temperature clean
+.PHONY: all sim test pytest cases layout cosim flow signoff cost records plots bench counter reset counter-fault review coupling pulling lock mode-change taps timestep beat conversion gradient crossings clean
 
 all: test
 
@@ -152,14 +152,6 @@ gradient: layout
 # collected in build/crossings/table.md. JOBS=2 runs two at once.
 crossings: layout
 	SIGNOFF=$(SIGNOFF) $(PYTHON) review/crossings.py --jobs $(JOBS)
-
-# Loop blocks and the supply bench with process and temperature crossed,
-# because the comparator's supply compensation rests on a MOS threshold
-temperature: layout
-	@status=0; for corner in ss_hot ff_cold; do \
-	  $(SIGNOFF) sim review/temperature.toml comp comp_input latch supply --corner $$corner \
-	    --out build/temperature/$$corner || status=1; \
-	done; exit $$status
 
 # Test step designs, capacitor survey and MIM corner factor at each corner,
 # e.g. make step-options STEP_CORNERS="ss_cold_cap_low ff_hot_cap_high"

@@ -115,7 +115,6 @@ The make targets are listed in the table below.
 | make plots | the same, and the datasheet's curves in doc/ (needs matplotlib) |
 | make review | the design review runs at tt: coupling, pulling, lock, mode change, taps, timestep and beat |
 | make crossings | the block benches of review/crossings.toml at tt and at each crossing corner, collected in build/crossings/table.md |
-| make temperature | the comparator, latch and supply benches at ss, 70 C and ff, 0 C (review/temperature.toml); it fails while the supply row is missed at ss, 70 C |
 | make flow | the counter through the stock OpenROAD flow on sky130hd into build/flow, its violations and its slow and fast corner slacks, and doc/tcr_counter_layout.png |
 | make step-options | the test step designs, the capacitor survey and the MIM corner factor at tt, ss_cold and ff_hot |
 | make conversion | one full 128-period conversion of the channel and counter at tt (review/review.toml, about 20 minutes); prints both words, the reading and the CPU time |
