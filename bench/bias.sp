@@ -68,8 +68,8 @@ Ecopy_source_s      copy_source_s      0  xcore.source_s      0  1
 Ecopy_sink_mid_s    copy_sink_mid_s    0  xcore.sink_mid_s    0  1
 Ecopy_sink_s        copy_sink_s        0  xcore.sink_s        0  1
 
-XRP_s   copy_source_mid_s copy_vbp  copy_vdd          copy_vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=10  ad=11.6 as=11.6 pd=80.58 ps=80.58
-XRPC_s  copy_source_s     copy_vbpc copy_source_mid_s copy_vdd sky130_fd_pr__pfet_01v8_lvt W=4  L=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XRP_s   copy_source_mid_s copy_vbp  copy_vdd          copy_vdd sky130_fd_pr__pfet_01v8_lvt W=104 L=10 ad=30.16 as=30.16 pd=208.58 ps=208.58
+XRPC_s  copy_source_s     copy_vbpc copy_source_mid_s copy_vdd sky130_fd_pr__pfet_01v8_lvt W=6   L=0.5 ad=1.74 as=1.74 pd=12.58  ps=12.58
 XRN_s   copy_sink_mid_s   copy_vbn  0                 0        sky130_fd_pr__nfet_01v8     W=4  L=13  ad=1.16 as=1.16 pd=8.58  ps=8.58
 XRNC_s  copy_sink_s       copy_vbnc copy_sink_mid_s   0        sky130_fd_pr__nfet_01v8     W=2  L=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
 

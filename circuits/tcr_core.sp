@@ -21,9 +21,11 @@ XMTPP   tstep_b      tstep   vdd          vdd sky130_fd_pr__pfet_01v8     W=0.84
 * ----------------------------------------------------------------------------
 * Sensor source and sink
 * ----------------------------------------------------------------------------
-XMP_sA  source_mid_s vbp     vdd          vdd sky130_fd_pr__pfet_01v8_lvt W=20   L=10   ad=5.8    as=5.8    pd=40.58 ps=40.58 $ half of 400 um2 for 0.3% sigma
-XMP_sB  source_mid_s vbp     vdd          vdd sky130_fd_pr__pfet_01v8_lvt W=20   L=10   ad=5.8    as=5.8    pd=40.58 ps=40.58 $ half of 400 um2 for 0.3% sigma
-XMPC_s  source_s     vbpc    source_mid_s vdd sky130_fd_pr__pfet_01v8_lvt W=4    L=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  $ Vdsat 0.13 V, small drain
+XMP_sA  source_mid_s vbp     vdd          vdd sky130_fd_pr__pfet_01v8_lvt W=26   L=10   ad=7.54   as=7.54   pd=52.58 ps=52.58 $ quarter of 1040 um2, Vdsat for 1.62 V
+XMP_sB  source_mid_s vbp     vdd          vdd sky130_fd_pr__pfet_01v8_lvt W=26   L=10   ad=7.54   as=7.54   pd=52.58 ps=52.58 $ quarter of 1040 um2, Vdsat for 1.62 V
+XMP_sC  source_mid_s vbp     vdd          vdd sky130_fd_pr__pfet_01v8_lvt W=26   L=10   ad=7.54   as=7.54   pd=52.58 ps=52.58 $ quarter of 1040 um2, Vdsat for 1.62 V
+XMP_sD  source_mid_s vbp     vdd          vdd sky130_fd_pr__pfet_01v8_lvt W=26   L=10   ad=7.54   as=7.54   pd=52.58 ps=52.58 $ quarter of 1040 um2, Vdsat for 1.62 V
+XMPC_s  source_s     vbpc    source_mid_s vdd sky130_fd_pr__pfet_01v8_lvt W=6    L=0.5  ad=1.74   as=1.74   pd=12.58 ps=12.58 $ Vdsat under 0.16 V, small drain
 XMN_sA  sink_mid_s   vbn     vss          vss sky130_fd_pr__nfet_01v8     W=2    L=13   ad=0.58   as=0.58   pd=4.58  ps=4.58  $ half of 52 um2 for 0.25% sigma
 XMN_sB  sink_mid_s   vbn     vss          vss sky130_fd_pr__nfet_01v8     W=2    L=13   ad=0.58   as=0.58   pd=4.58  ps=4.58  $ half of 52 um2 for 0.25% sigma
 XMNC_s  sink_s       vbnc    sink_mid_s   vss sky130_fd_pr__nfet_01v8     W=2    L=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ Vdsat 0.1 V, small drain
@@ -41,9 +43,11 @@ XMDD_s  sink_s       dn_s    vdd          vdd sky130_fd_pr__pfet_01v8     W=0.42
 * ----------------------------------------------------------------------------
 * Reference source and sink
 * ----------------------------------------------------------------------------
-XMP_rA  source_mid_r vbp     vdd          vdd sky130_fd_pr__pfet_01v8_lvt W=20   L=10   ad=5.8    as=5.8    pd=40.58 ps=40.58 $ half of 400 um2 for 0.3% sigma
-XMP_rB  source_mid_r vbp     vdd          vdd sky130_fd_pr__pfet_01v8_lvt W=20   L=10   ad=5.8    as=5.8    pd=40.58 ps=40.58 $ half of 400 um2 for 0.3% sigma
-XMPC_r  source_r     vbpc    source_mid_r vdd sky130_fd_pr__pfet_01v8_lvt W=4    L=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  $ Vdsat 0.13 V, small drain
+XMP_rA  source_mid_r vbp     vdd          vdd sky130_fd_pr__pfet_01v8_lvt W=26   L=10   ad=7.54   as=7.54   pd=52.58 ps=52.58 $ quarter of 1040 um2, Vdsat for 1.62 V
+XMP_rB  source_mid_r vbp     vdd          vdd sky130_fd_pr__pfet_01v8_lvt W=26   L=10   ad=7.54   as=7.54   pd=52.58 ps=52.58 $ quarter of 1040 um2, Vdsat for 1.62 V
+XMP_rC  source_mid_r vbp     vdd          vdd sky130_fd_pr__pfet_01v8_lvt W=26   L=10   ad=7.54   as=7.54   pd=52.58 ps=52.58 $ quarter of 1040 um2, Vdsat for 1.62 V
+XMP_rD  source_mid_r vbp     vdd          vdd sky130_fd_pr__pfet_01v8_lvt W=26   L=10   ad=7.54   as=7.54   pd=52.58 ps=52.58 $ quarter of 1040 um2, Vdsat for 1.62 V
+XMPC_r  source_r     vbpc    source_mid_r vdd sky130_fd_pr__pfet_01v8_lvt W=6    L=0.5  ad=1.74   as=1.74   pd=12.58 ps=12.58 $ Vdsat under 0.16 V, small drain
 XMN_rA  sink_mid_r   vbn     vss          vss sky130_fd_pr__nfet_01v8     W=2    L=13   ad=0.58   as=0.58   pd=4.58  ps=4.58  $ half of 52 um2 for 0.25% sigma
 XMN_rB  sink_mid_r   vbn     vss          vss sky130_fd_pr__nfet_01v8     W=2    L=13   ad=0.58   as=0.58   pd=4.58  ps=4.58  $ half of 52 um2 for 0.25% sigma
 XMNC_r  sink_r       vbnc    sink_mid_r   vss sky130_fd_pr__nfet_01v8     W=2    L=0.5  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ Vdsat 0.1 V, small drain

@@ -23,9 +23,11 @@ XMTSP     pfet      0.84   0.15   tsel_b        tsel     vdd
 XMTPN     nfet      0.42   0.15   tstep_b       tstep    vss
 XMTPP     pfet      0.84   0.15   tstep_b       tstep    vdd
 
-XMP_sA    pfet_lvt  20     10     source_mid_s  vbp      vdd
-XMP_sB    pfet_lvt  20     10     source_mid_s  vbp      vdd
-XMPC_s    pfet_lvt  4      0.5    source_s      vbpc     source_mid_s
+XMP_sA    pfet_lvt  26     10     source_mid_s  vbp      vdd
+XMP_sB    pfet_lvt  26     10     source_mid_s  vbp      vdd
+XMP_sC    pfet_lvt  26     10     source_mid_s  vbp      vdd
+XMP_sD    pfet_lvt  26     10     source_mid_s  vbp      vdd
+XMPC_s    pfet_lvt  6      0.5    source_s      vbpc     source_mid_s
 XMN_sA    nfet      2      13     sink_mid_s    vbn      vss
 XMN_sB    nfet      2      13     sink_mid_s    vbn      vss
 XMNC_s    nfet      2      0.5    sink_s        vbnc     sink_mid_s
@@ -36,9 +38,11 @@ XMDS_sP   pfet_lvt  1      0.35   ramp_s        dn_bs    sink_s
 XMUD_s    nfet      0.42   0.15   source_s      up_bs    vss
 XMDD_s    pfet      0.42   0.15   sink_s        dn_s     vdd
 
-XMP_rA    pfet_lvt  20     10     source_mid_r  vbp      vdd
-XMP_rB    pfet_lvt  20     10     source_mid_r  vbp      vdd
-XMPC_r    pfet_lvt  4      0.5    source_r      vbpc     source_mid_r
+XMP_rA    pfet_lvt  26     10     source_mid_r  vbp      vdd
+XMP_rB    pfet_lvt  26     10     source_mid_r  vbp      vdd
+XMP_rC    pfet_lvt  26     10     source_mid_r  vbp      vdd
+XMP_rD    pfet_lvt  26     10     source_mid_r  vbp      vdd
+XMPC_r    pfet_lvt  6      0.5    source_r      vbpc     source_mid_r
 XMN_rA    nfet      2      13     sink_mid_r    vbn      vss
 XMN_rB    nfet      2      13     sink_mid_r    vbn      vss
 XMNC_r    nfet      2      0.5    sink_r        vbnc     sink_mid_r
@@ -86,9 +90,12 @@ for line in DEVICES.strip().splitlines()[1:]:
         name, kind, width, length, drain, gate, source = line.split()
         DEVICE[name] = dict(kind=kind, W=float(width), L=float(length), D=drain, G=gate, S=source)
 
-# Matched fingers of each row from left to right, reference A and B
-# around sensor A and B, so both oscillators share one centroid
+# Matched fingers of each row from left to right, reference around
+# sensor, so both oscillators share one centroid. The source row repeats
+# the pattern because a wider finger would leave the middle of its
+# diffusion beyond the latch-up distance from the well taps.
 MATCHED = ["rA", "sA", "sB", "rB"]
+MATCHED_SOURCES = ["rA", "sA", "sB", "rB", "rC", "sC", "sD", "rD"]
 
 # Capacitor array, row 0 at the top: R reference, T test, S step, D dummy
 ARRAY = ["D R T R D",
@@ -583,17 +590,18 @@ def build():
     # sink row, heads above the diffusion and vss rail below
     vss_rail_y = 0.25
     sink = DEVICE["XMN_sA"]
+    source = DEVICE["XMP_sA"]
     sink_edge = 1.3 + sink["W"]
-    centre = (len(MATCHED) + 2) * (sink["L"] + 2 * CUT_TO_GATE) / 2 + 3 * DIFF_END + 1.0
+    centre = max((len(MATCHED) + 2) * (sink["L"] + 2 * CUT_TO_GATE),
+                 (len(MATCHED_SOURCES) + 2) * (source["L"] + 2 * CUT_TO_GATE)) / 2 + 3 * DIFF_END + 1.0
     sinks = matched_row("nfet", centre, [f"XMN_{name}" for name in MATCHED], sink_edge, +1)
     vbn_y = tie_row(sinks, vss_rail_y)
-    width = sinks["right"]
+    width = 2 * centre
     tap_strip("p", 0.0, width, vss_rail_y)
 
     # source row in its own well, heads below and vdd rail above
-    source = DEVICE["XMP_sA"]
     source_edge = vbn_y + 0.165 + 1.7 + NECK + HEAD
-    sources = matched_row("pfet_lvt", centre, [f"XMP_{name}" for name in MATCHED], source_edge, -1)
+    sources = matched_row("pfet_lvt", centre, [f"XMP_{name}" for name in MATCHED_SOURCES], source_edge, -1)
     vdd_rail_y = source_edge + source["W"] + 0.85
     vbp_y = tie_row(sources, vdd_rail_y)
     left, right = sources["left"], sources["right"]

@@ -134,7 +134,7 @@ def core_fingers(text):
     fingers = {}
     for line in text.splitlines():
         match = DEVICE.match(line)
-        if match and re.match(r"XM[PN]_[rs][AB]$", match.group(1)):
+        if match and re.match(r"XM[PN]_[rs][A-D]$", match.group(1)):
             fingers[match.group(1)] = match.group(7)
     if not fingers:
         raise GradientError("no matched fingers in the core")

@@ -29,6 +29,11 @@ def test_fingers_and_kinds():
         gradient.core_fingers(".subckt tcr_core vdd vss\n.ends\n")
 
 
+def test_third_and_fourth_fingers_are_found():
+    extra = CORE.replace("XMP_sA ", "XMP_sD ").replace("XMP_rA ", "XMP_rC ")
+    assert set(gradient.core_fingers(extra)) == {"XMP_rC", "XMP_sD", "XMN_rA", "XMN_sA"}
+
+
 def test_offsets_follow_position_and_sign():
     kinds = {"XMP_rA": "p", "XMP_sA": "p", "XMN_rA": "n", "XMN_sA": "n"}
     positions = {"XMP_rA": (0.0, 10.0), "XMP_sA": (20.0, 10.0), "XMN_rA": (0.0, 0.0), "XMN_sA": (20.0, 0.0)}
@@ -94,9 +99,9 @@ def test_whole_device_stands_for_its_fingers():
 
 def test_drawn_fingers_share_one_centroid():
     positions = gradient.script_positions(os.path.join(ROOT, "layout", "tcr_core.py"))
-    for device in ("XMP", "XMN"):
+    for device, fingers in (("XMP", "ABCD"), ("XMN", "AB")):
         for axis in (0, 1):
-            reference = sum(positions[f"{device}_r{finger}"][axis] for finger in "AB") / 2
-            sensor = sum(positions[f"{device}_s{finger}"][axis] for finger in "AB") / 2
+            reference = sum(positions[f"{device}_r{finger}"][axis] for finger in fingers) / len(fingers)
+            sensor = sum(positions[f"{device}_s{finger}"][axis] for finger in fingers) / len(fingers)
             assert reference == pytest.approx(sensor, abs=0.01)
         assert positions[f"{device}_rA"][0] < positions[f"{device}_sA"][0] < positions[f"{device}_sB"][0] < positions[f"{device}_rB"][0]

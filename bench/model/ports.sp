@@ -18,8 +18,8 @@ Vsupply  vdd  0  {vsup}
 Ibn    vdd   vbn   5u
 XMBN   vbn   vbn   0      0    sky130_fd_pr__nfet_01v8     W=4    L=13  ad=1.16   as=1.16   pd=8.58  ps=8.58
 Ibp    vbp   0     5u
-XMBP   vbp   vbp   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=40   L=10  ad=11.6   as=11.6   pd=80.58 ps=80.58
-Ibpc   vbpc  0     0.47u
+XMBP   vbp   vbp   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=104  L=10  ad=30.16  as=30.16  pd=208.58 ps=208.58
+Ibpc   vbpc  0     0.26u
 XMBPC0 pc_1  vbpc  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMBPC1 pc_2  vbpc  pc_1   vdd  sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMBPC2 pc_3  vbpc  pc_2   vdd  sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
