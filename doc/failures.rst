@@ -221,10 +221,17 @@ the 3.2 pF sensor takes more than a 2.0 pF node (16.7 against 14.5 fF at
 1.98 V at tt), and the reading sees that difference at full weight. At tt
 most of the compensation falls in the upper half of the range, so the
 3.2 pF reading rises by 7.1 fF from 1.62 to 1.8 V and falls by 1.3 fF
-above (bench/supply_mid.sp). With process and temperature crossed
-(review/temperature.toml) the supply bench reads 2.2 fF at ff, 0 C (9.6
-before) but 13.3 fF at ss, 70 C, against 12.4 fF before and 7.6 fF with
-the thick-oxide switches. There the level enters the swing only near
+above (a 1.8 V run, now part of the supply deck). With process and
+temperature crossed the supply bench read 2.2 fF at ff, 0 C (9.6 before)
+and 13.3 fF at ss, 70 C, against 12.4 fF before and 7.6 fF with the
+thick-oxide switches, in `signoff sim` runs made before the array shields
+of item 17 and the tail-gate filter of item 16. With both, the same
+crossing read 12.7 fF (a run of the earlier temperature review on commit
+0adc5c7). Both figures were read at the two supply ends only and with
+typical passives, so neither is quoted any longer. The crossing table
+(doc/crossings.rst) reads the largest excursion over three supplies with
+the passives high and low, and gives 8.3 fF at ss, 70 C with them high
+and 18.9 fF with them low (`make crossings` on commit e3498b6). There the level enters the swing only near
 1.98 V, where the slope-dependent part outweighs the common part.
 
 The compensation also adds mismatch. Its minimum switch sets the level
@@ -338,21 +345,41 @@ Fix: tcr_decap puts 12 ohm of res_high_po in series with the bank, close
 to the 7 ohm of sqrt(L / C). bench/decap.sp reads a transfer peak of 1.17
 and a 16.6 mV droop for a 1.5 mA, 50 ps edge at tt.
 
-13 Source cascode at fast and hot silicon, low supply
------------------------------------------------------
+13 Source cascode at 1.62 V and 70 C
+-----------------------------------
 
-At the crossing ff, 1.62 V, 70 C the source cascode leaves saturation at
-V_H by 61 mV (headroom bench, `make crossings`), while the source below
-it keeps 82 mV, so the source current at V_H falls 0.9% below its value at
-V_L, against 0.3% at tt. Both oscillators carry the same sources over the
-same range, so the reading moves much less than the current.
+At the crossing ff, 1.62 V, 70 C the source cascode left saturation at
+V_H by 61 mV, and at ss, 1.62 V, 70 C by 19 mV, while the source below it
+kept 82 and 70 mV (headroom bench, `make crossings`).
 
-Cause: at 1.62 V, V_H leaves 0.52 V for the source and its cascode, and
-the cascode gate bias from a long pfet_01v8_lvt diode does not follow the
-lvt threshold far enough at fast and hot silicon.
+Cause: at 1.62 V, V_H leaves 0.32 VDD (0.52 V) for the source, its
+cascode and the steering switch. At 70 C the two saturation voltages took
+0.237 and 0.21 V and the switch about 50 mV, so no cascode gate could give
+both devices 50 mV. A sweep of an ideal vbpc in a scratch copy of the
+headroom deck (not kept) found at most 18 mV on both at ff and 29 mV at
+ss. The gate itself came from one long pfet_01v8_lvt diode (W 0.42, L 4.7),
+which moved less than the short cascode from slow to fast silicon.
 
-Fix: none yet. Listed in doc/crossings.rst. The locked headroom row is
-judged at ss_cold, where every margin holds.
+First attempt: the vbpc diode became a chain of ten W 0.42, L 0.5 lvt
+units, the cascode's own length and flavour, so it follows the cascode's
+threshold over process. The margins rose to -17.5 mV at ff and -18.8 mV at
+ss, 70 C, as the sweep predicted.
+
+Fix (second attempt): the source path was sized for the hot, low-supply
+budget. Each source is four fingers of W 26, L 10 (104 um in all, against
+40), which lowers its saturation voltage on the quiet side of the cascode,
+and each cascode is W 6, L 0.5 (against 4). Fingers wider than 26 um fail
+the latch-up rule LU.3, because the middle of the p-diffusion then lies
+more than 15 um from an n-tap. The bias units that copy the source
+(tcr_bias) follow, the vbpc leg runs at 0.26 uA through two series
+L = 11 units (a single nfet_01v8 longer than 20 um has no model bin, and
+L = 20 gave a false operating point at ss), and the vbnc diode became
+three series L = 13.9 units, because the sink cascode margin fell to
+49 mV at ss, 70 C once the tenth-size unit XMPB carried a true tenth. The
+least margin is now 57.5 mV at ss, 70 C, 59.4 mV at ff, 1.62 V, 70 C and
+63.2 mV at ss_cold (headroom bench at the ten corners of
+review/crossings.toml, commit 30938bf). The gain row at ss_cold gave up
+0.16% for the larger source and cascode drains.
 
 14 Reference read 7% large on the extracted core
 ------------------------------------------------
@@ -470,8 +497,9 @@ the sink of each oscillator together, so only their difference, about
 as the switchovers do on average. The model's periods then lie within
 0.07% of the channel's at tt, -0.87% at ss_cold and +1.01% at ff_hot. The
 core bench reads the test step as a ratio of two ports that both carry the
-ramp current, so it is affected much less. It was not rerun in the
-balanced state.
+ramp current, so it is affected much less. It now reads in the balanced
+state as well, which moves core_step from -0.81% to -1.04% at tt (the
+core bench before and after, `signoff sim` at tt).
 
 19 Counter words at the top of the range
 ----------------------------------------
@@ -487,3 +515,33 @@ its top, and the watchdog saturated only windows that had not opened.
 Fix: the flag is set as the word reaches 16383, and the watchdog saturates
 every window that is still open when it ends the conversion
 (rtl/tcr_counter.sv).
+
+20 Well taps too far from the middle of the matched rows
+---------------------------------------------------------
+
+The first common-centroid drawing of the sources (dummy, R, S, S, R,
+dummy, two 20 um fingers a device) failed the latch-up rule LU.3 in the
+core's DRC.
+
+Cause: the four active fingers share one p-diffusion 41 um wide, and its
+middle lay more than 15 um from the side taps and the vdd rail.
+
+Fix: an n-tap strip runs beyond the gate heads, joined to both side taps,
+with the well extended to cover it. When the sources grew to four 26 um
+fingers a device (item 13), the row became dummy, R, S, S, R, R, S, S, R,
+dummy, which keeps the common centroid and the tap distance. The core
+configuration ends SIGNOFF PASS (DRC and LVS clean).
+
+21 Gate offset sources stall KLU
+--------------------------------
+
+The gradient review run puts a voltage source in series with each matched
+finger's gate. With KLU the channel transient then crawled at about
+0.1 ns steps (0.16 us of simulated time in 11 minutes).
+
+Cause: not found. A controlled source in place of each voltage source, or
+the Sparse 1.3 solver, runs at the usual speed.
+
+Fix: the gradient deck (review/gradient.sp) sets `.options sparse`. The
+sign-off decks keep KLU.
+
