@@ -48,11 +48,16 @@ cases:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# signoff stops judging the channel's rows at the locked step row (see
+# signoff/pending), so table_check reads the status of every row from the
+# run's own table and fails on a miss that is not pending.
 signoff: layout cosim
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
+	done; \
+	$(PYTHON) -m tinycapratio.table_check $(CONFIG) build/signoff/tinycapratio/spec/table.md signoff/pending || status=1; \
+	exit $$status
 
 test: cases pytest cosim signoff cost
 

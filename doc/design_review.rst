@@ -16,8 +16,9 @@ designed and joined, are added below in the same form.
 
 Each finding is listed with its failing case, its severity, the fix that the
 circuit carries (or the reason for none) and the test or run that covers it.
-Findings 14 to 20 come from the review of the first channel and 22 to 25
-from a second review of the plan. Figures of findings 1 to 8 are the
+Findings 14 to 20 come from the review of the first channel, 22 to 25 from
+a second review of the plan, and 29 to 34 from the review of the built
+channel. Figures of findings 1 to 8 are the
 review's own arithmetic. Sign-off
 figures come from the `make test` run in CI, and the channel figures of
 findings 9 and 12 from the offset, current and step decks at tt. The
@@ -118,7 +119,7 @@ corners named, which are not kept in the repository.
      - C_d follows t_d / VDD
      - dV is 0.22 VDD and I is fixed, so even a flat delay moves C_d by 18% over 1.62 to 1.98 V, and the first comparator's delay also fell by about 20%. The first channel read 12.1 and 14.5 fF of supply shift at 3.2 pF at tt and ff_hot
      - serious
-     - Fourth comparator cut (5 um pair, wider tail, shorter select chain): comparator C_d 34.4 fF at 1.62 V moving -11.8 fF at tt, against -15.3 fF before (bench/comp.sp). Not enough, the row still missed at tt and ff_hot. Third attempt: an nfet_01v8 switch on each comparator input, gate at 8/9 VDD from a private divider, adds a capacitance that grows with the supply, and the CI sign-off run reads 5.92, 9.06 and 0.34 fF at tt, ss_cold and ff_hot. The 2 fF budget for the whole loop is still missed at tt and ss_cold, and the crossing ss at 70 C reads 12.7 fF (make temperature, doc/crossings.rst)
+     - Fourth comparator cut (5 um pair, wider tail, shorter select chain): comparator C_d 34.4 fF at 1.62 V moving -11.8 fF at tt, against -15.3 fF before (bench/comp.sp). Not enough, the row still missed at tt and ff_hot. Third attempt: an nfet_01v8 switch on each comparator input, gate at 8/9 VDD from a private divider, adds a capacitance that grows with the supply, and the CI sign-off run reads 5.92, 9.06 and 0.34 fF at tt, ss_cold and ff_hot. The 2 fF budget for the whole loop is still missed at tt and ss_cold, and the crossings at slow silicon with the passives low read 20.0 and 18.9 fF (make crossings, doc/crossings.rst), which stand in signoff/pending
      - supply_3p2 row at every corner; comp and comp_input benches at both supply ends
    * - 15
      - The whole loop sets C_d, not the comparator alone
@@ -188,10 +189,10 @@ corners named, which are not kept in the repository.
      - step_tt and step_mim rows
    * - 26
      - Source cascode at ff, 1.62 V, 70 C
-     - The source cascode leaves saturation at V_H by 61 mV at that crossing
+     - The source cascode leaves saturation at V_H by 61 mV at that crossing, and by 19 mV at ss, 1.62 V, 70 C
      - moderate
-     - Not fixed. 0.52 V is left for two devices there (doc/failures.rst item 13)
-     - make crossings (doc/crossings.rst)
+     - The vbpc diode is a chain of cascode-length units, and each source is four W 26, L 10 fingers with a W 6 cascode, so both saturation voltages and the switch drop fit 0.32 VDD with 50 mV each. The least margin is 57.5 mV at ss, 70 C and 59.4 mV at ff, 1.62 V, 70 C (doc/failures.rst item 13)
+     - headroom_crossing row of signoff/crossings.toml; make crossings (doc/crossings.rst)
    * - 27
      - Reference and test plates side by side
      - The drawn array couples plate_ref to plate_test by 7.2 fF. In test mode both plates oscillate, so the two oscillators are coupled through it
@@ -202,8 +203,44 @@ corners named, which are not kept in the repository.
      - Settling after a mode change outlasts the two discarded periods
      - The gain deck read -4.60% at ss_cold with two periods read after the two discarded ones after tstep rises, and -5.63% with four, so the test MIM and step are still settling in the third and fourth periods
      - moderate
-     - The cause was not settling. In test mode the test and reference plates oscillate 11% apart and the 10 fF between them pulled each period by up to 1.4 ns with their relative phase, which turns once in about nine periods (finding 27, doc/failures.rst item 17). With the shields the period wobble is 0.6 ns peak to peak at tt. The gain and step decks keep four periods, which average the remaining beat better than two
+     - The cause was not settling. In test mode the test and reference plates oscillate 11% apart and the 10 fF between them pulled each period by up to 1.4 ns with their relative phase, which turns once in about nine periods (finding 27, doc/failures.rst item 17). With the shields the period wobble is 0.6 ns peak to peak at tt. The gain and step decks now start each state from en low (finding 32) and read two windows of three periods, whose difference the decks print
      - gain and step rows; beat run (make beat); mode-change run
+   * - 29
+     - Crossing misses kept off the list of unmet figures
+     - The 3.2 pF supply shift at ss, 70 C and the source cascode margin at ff, 1.62 V, 70 C were recorded in doc/ only, and CI never ran those corners, so a binding row could be missed while CI ended OPEN with the step row alone
+     - serious
+     - `make crossings` runs every block bench and the supply deck at seven crossings. signoff/crossings.toml runs in CI the supply deck at the three with the least supply margin and the headroom deck at both 1.62 V, 70 C crossings, with project rows at the specification's limits. A row still missed stands in signoff/pending with its figure
+     - crossings configuration in CI; signoff/pending; doc/crossings.rst
+   * - 30
+     - Supply compensation follows a MOS threshold, not the delay
+     - The comparator's input switch joins below 8/9 VDD less an nfet threshold, so it follows little at slow silicon. The 3.2 pF shift read 12.7 to 13.3 fF at ss, 70 C, and a review run with the passives low read 18.7 fF. The branch adds 10 uA and 0.14% of offset sigma
+     - serious
+     - Not repaired yet. The crossings now show it in CI: 20.0 fF at ss, 1.62 V, 0 C and 18.9 fF at ss, 1.62 V, 70 C with the passives low (make crossings on commit e3498b6). The repair is a loop delay that scales as VDD / I_bias (architecture, section 1)
+     - supply_3p2_crossing row (pending); supply rows at every corner
+   * - 31
+     - The supply bench read the two ends of the range only
+     - At tt the 3.2 pF reading rose 7.1 fF from 1.62 to 1.8 V and fell 1.3 fF above, while the row printed 5.92 fF. At ff_hot the ends cancelled to 0.34 fF
+     - serious
+     - The supply deck reads 2.0 and 3.2 pF at 1.62, 1.8 and 1.98 V, and each figure is the largest excursion of the reading over the three. `make records` draws the model's curve between the points. The CI run reads @@SUPPLY32@@ fF at 3.2 pF at tt, ss_cold and ff_hot
+     - supply_2p0 and supply_3p2 rows; tests/test_ratio.py; make records
+   * - 32
+     - Gain and step benches changed mode mid-run, which the counter never does
+     - The counter sets tsel and tstep only as it raises en. The decks raised tstep mid-ramp and read four periods after the charge sharing, and their reading moved by about 1% of the step between two- and four-period windows
+     - serious
+     - Each state is its own run from en low, with tsel and tstep switched as en rises, as the counter switches them from the state before. Two periods are discarded, a window of three periods gives the figure and the next three show it settled. The CI run reads @@GAIN@@ on the gain row, and the second window moves it by @@GAINSHIFT@@
+     - gain, step, step_tt and step_mim rows; window_shift_pct figures
+   * - 33
+     - Source and sink pairs drawn side by side, not in common centroid
+     - Each pair was drawn dummy, R, S, dummy with one finger a device, the reference on the same side in both rows, so a linear gradient moved source and sink of one oscillator together
+     - serious
+     - Each current device is split into fingers drawn in common centroid, both rows alike (dummy, R, S, S, R, dummy for the sinks and dummy, R, S, S, R, R, S, S, R, dummy for the sources). DRC and LVS are clean. The gradient run reads 0.001 fF at 2.0 pF for 1 uV/um (make gradient on commit 30938bf), against 0.15 fF for the earlier arrangement (section 3)
+     - core configuration (DRC, LVS, core_step); gradient run (make gradient)
+   * - 34
+     - Bench scatter against the thinnest margins
+     - The gain row kept 0.16% at ss_cold and the supply row 0.94 fF at ss_cold, inside the scatter of a four-period window and of a two-point supply reading. The ripple figure is the worst of three phases and can understate the worst phase by up to 13%
+     - moderate
+     - Margins are now read from settled windows over three supplies. The design targets of 1% on the gain row and 3 fF on each supply row are not met: @@MARGINS@@. The ripple deck still reads three phases, and 13% of its largest figure (@@RIPPLE@@) stays inside the 3 fF row
+     - gain, supply and ripple rows; window_shift_pct figures
 
 3 Review runs
 -------------
@@ -280,7 +317,44 @@ mode with a 3.2 pF electrode held at vhold, leaves test mode at 3 us,
 drops two periods as the counter does, and reads eight against a steady
 run. The first channel read the first conversion 2.9 fF low, part of it
 the start-up drift that the latch's new idle state removed. It was not run
-again on the present channel. The gain and step decks, which change mode
-inside one run, read about 1% differently with two-period windows than
-with four, so the settling after a mode change is still longer than the
-two discarded periods, and those decks keep four.
+again on the present channel. The gain and step decks no
+longer change mode inside a run: each state starts from en low, as the
+counter starts it, and the second window of each deck shows how far the
+first has settled.
+
+The gradient run (review/gradient.py, `make gradient`) gives each matched
+finger of tcr_core a threshold shift of 1 uV/um times its drawn gate
+position, read from the positions that layout/tcr_core.py writes beside the
+GDS, as a gate offset source on the schematic core, because extraction
+renumbers the devices. It reads the 2.0 pF channel at tt with the gradient
+along x and along y against a run without it. At 1 uV/um the shift lies
+below the transient's own scatter of about 0.02 fF, so the run also applies
+100 uV/um and scales the shift down, and checks it against the operating
+point of the four current devices. The table below gives its figures, from
+`make gradient` on commit c15a056 (earlier arrangement and the common
+centroid with two fingers a device) and on commit 30938bf (the present
+sources of four fingers a device).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arrangement
+     - Gradient along x (fF)
+     - Gradient along y (fF)
+   * - dummy, R, S, dummy, one finger a device
+     - 0.153
+     - 0.0002
+   * - dummy, R, S, S, R, dummy, two fingers a device
+     - 0.0007
+     - 0.0002
+   * - present rows, four source fingers a device
+     - 0.0009
+     - 0.0003
+
+In the common-centroid rows the shift along x is of second order, so it
+falls with the square of the gradient. The earlier arrangement read about
+74 um/V of ratio for a threshold gradient, half the 156 um/V estimated at
+review, because the operating point gives 0.81% of source current and
+0.66% of sink current for its offsets, and the reading follows their mean.
+The run takes about 12 core-minutes and stays out of CI.
+

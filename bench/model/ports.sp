@@ -6,7 +6,7 @@ tinycapratio model ports: capacitance at the sense ports in the loop
 * each sense port, with the port held at mid swing. At that frequency the
 * switch resistance moves the reading by well under 0.01%.
 
-.param vsup={vdd} level={0.57 * vsup} tstep_on=0 ac_s=1 ac_r=0 celec=2.0p
+.param vsup={vdd} level={0.57 * vsup} tstep_on=0 ac_s=1 ac_r=0 celec=2.0p source_bias=5u
 
 Vsupply  vdd  0  {vsup}
 
@@ -17,7 +17,7 @@ Vsupply  vdd  0  {vsup}
 * bias follows the corner as tcr_bias does.
 Ibn    vdd   vbn   5u
 XMBN   vbn   vbn   0      0    sky130_fd_pr__nfet_01v8     W=4    L=13  ad=1.16   as=1.16   pd=8.58  ps=8.58
-Ibp    vbp   0     5u
+Ibp    vbp   0     {source_bias}
 XMBP   vbp   vbp   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=104  L=10  ad=30.16  as=30.16  pd=208.58 ps=208.58
 Ibpc   vbpc  0     0.26u
 XMBPC0 pc_1  vbpc  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
@@ -65,20 +65,38 @@ Xcore vdd 0 vbp vbpc vbn vbnc vhold up_s up_bs dn_s dn_bs up_r up_br dn_r dn_br
 .control
 set num_threads=1
 
+* Source current trimmed until the sense switch carries no DC current.
+* The two currents differ by a few percent between corners, and each
+* 0.1 uA through the sense switch moves the reading by about 7 fF.
+op
+rusage time
+let carried_first = i(vsense_s)
+alterparam source_bias=4.5u
+reset
+op
+rusage time
+let carried_second = i(vsense_s)
+let balanced = 5e-6 - 0.5e-6 * op1.carried_first / (op1.carried_first - carried_second)
+alterparam source_bias=$&balanced
+reset
+op
+rusage time
+let carried_ua = i(vsense_s) * 1e6
+let balanced_ua = op2.balanced * 1e6
+echo "source_bias_ua = $&balanced_ua"
+echo "sense_carried_ua = $&carried_ua"
+
 * sensor with its 2.0 pF electrode, then the reference
 ac lin 1 100k 100k
 rusage time
-let sensor_f = -imag(i(vsense_s)) / (2 * pi * 100e3)
+let sensor_ff = real(-imag(i(vsense_s)) / (2 * pi * 100e3)) * 1e15
+echo "sensor_ff = $&sensor_ff"
 alterparam ac_s=0
 alterparam ac_r=1
 reset
 ac lin 1 100k 100k
-let reference_f = -imag(i(vsense_r)) / (2 * pi * 100e3)
 rusage time
-
-let sensor_ff = real(ac1.sensor_f) * 1e15
-let reference_ff = real(reference_f) * 1e15
-echo "sensor_ff = $&sensor_ff"
+let reference_ff = real(-imag(i(vsense_r)) / (2 * pi * 100e3)) * 1e15
 echo "reference_ff = $&reference_ff"
 .endc
 .end

@@ -114,7 +114,7 @@ The make targets are listed in the table below.
 | make records | from the last sign-off run: linearity from 2.0 to 3.2 pF, resolution against periods, the readings at 1.62, 1.8 and 1.98 V, and the supply and ripple shifts that the model predicts beside the transistor figures, in build/records/records.md |
 | make plots | the same, and the datasheet's curves in doc/ (needs matplotlib) |
 | make review | the design review runs at tt: coupling, pulling, lock, mode change, taps, timestep and beat |
-| make crossings | the block benches of review/crossings.toml at tt and at each crossing corner, collected in build/crossings/table.md |
+| make crossings | every block bench and the supply deck of review/crossings.toml at tt and at each of the seven crossing corners, collected in build/crossings/table.md (doc/crossings.rst) |
 | make flow | the counter through the stock OpenROAD flow on sky130hd into build/flow, its violations and its slow and fast corner slacks, and doc/tcr_counter_layout.png |
 | make step-options | the test step designs, the capacitor survey and the MIM corner factor at tt, ss_cold and ff_hot |
 | make conversion | one full 128-period conversion of the channel and counter at tt (review/review.toml, about 20 minutes); prints both words, the reading and the CPU time |
@@ -127,7 +127,7 @@ doc/cost.rst gives the CPU time of every deck.
 
 doc/design_review.rst holds the design review table and the results of the
 review runs, doc/failures.rst the design failures met on the way, each
-with its cause and fix, doc/crossings.rst the block benches at the
-crossing corners, doc/cost.rst the CPU time of each deck, and doc/flow.rst
+with its cause and fix, doc/crossings.rst the block benches and the supply
+deck at the crossing corners and the crossing rows that CI runs, doc/cost.rst the CPU time of each deck, and doc/flow.rst
 the counter's place and route and its timing. doc/tcr_core_layout.png shows
 the drawn core and doc/tcr_counter_layout.png the routed counter.
