@@ -545,3 +545,25 @@ the Sparse 1.3 solver, runs at the usual speed.
 Fix: the gradient deck (review/gradient.sp) sets `.options sparse`. The
 sign-off decks keep KLU.
 
+
+22 Model period 2% short at ss_cold
+-----------------------------------
+
+After the source path was resized (item 13), the model's periods ran
+2.07% short of the channel's at ss_cold, past the 2% of the model
+agreement row (CI run of commit 2bb593d), while tt and ff_hot read +0.28%
+and +1.10%.
+
+Cause: the model's port deck (bench/model/ports.sp) reads the node's
+capacitance with the source and the sink on together (item 18), and its
+bias replicas no longer gave them equal currents. About 0.36 uA flowed
+through the sense switch at ss_cold, and the port read the sensor node
+21 fF low. Each 0.1 uA through the sense switch moves the reading by about
+7 fF, and the port's reading against its DC level showed a 50 fF step
+between 0.50 and 0.57 VDD that the balanced deck does not have.
+
+Fix: the port deck trims its source bias by two operating points and a
+linear step until the sense switch carries no DC current (under 1 nA),
+then reads both ports. The model now agrees within -0.91%, -0.06% and
++1.00% at ss_cold, tt and ff_hot (`signoff sim` of the model bench at each
+corner on commit 981c5b8's deck).
