@@ -64,8 +64,10 @@ test: cases pytest cosim signoff cost
 # CPU time of every deck of the last sign-off runs, from their run logs
 NAMES := $(basename $(notdir $(filter-out %.limits.toml,$(CONFIGS))))
 
+COST_CORNERS := tt,ss_cold,ff_hot,ss_cold_rc_low,ss_hot_rc_high,ss_hot_rc_low,ff_hot_low_supply
+
 cost:
-	$(PYTHON) -m tinycapratio.cost $(foreach name,$(NAMES),build/signoff/$(name)/spec) \
+	$(PYTHON) -m tinycapratio.cost --corners $(COST_CORNERS) $(foreach name,$(NAMES),build/signoff/$(name)/spec) \
 	  $(wildcard $(foreach name,$(NAMES),build/signoff/$(name)/faults/*/run/spec))
 
 # ----------------------------------------------------------------------------

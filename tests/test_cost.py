@@ -108,3 +108,18 @@ def test_fault_runs_are_named(tmp_path, capsys):
     assert "   * - headroom, fault comp_bias_diode_narrow\n     -\n     - 3\n" in printed
     assert cost.main([str(tmp_path / "spec"), str(tmp_path / "spec")]) == 2
     assert "appears in two runs" in capsys.readouterr().err
+
+
+def test_runs_of_several_configurations_are_named(tmp_path, capsys):
+    channel = tmp_path / "tinycapratio" / "spec"
+    crossings = tmp_path / "crossings" / "spec"
+    write_run(channel, "headroom", "ss_cold", line(2))
+    write_run(crossings, "headroom", "ss_cold", line(5))
+    fault = tmp_path / "faults" / "faults" / "comp_bias_diode_narrow" / "run" / "spec"
+    write_run(fault, "headroom", "ss_cold", line(3))
+    assert cost.main([str(channel), str(crossings), str(fault)]) == 0
+    printed = capsys.readouterr().out
+    assert "   * - tinycapratio: headroom\n     -\n     - 2\n" in printed
+    assert "   * - crossings: headroom\n     -\n     - 5\n" in printed
+    assert "   * - faults: headroom, fault comp_bias_diode_narrow\n     -\n     - 3\n" in printed
+    assert "cpu_minutes = 0.17" in printed

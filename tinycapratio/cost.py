@@ -80,6 +80,12 @@ def fault_of(spec_folder):
     return None
 
 
+def config_of(spec_folder):
+    """NAME for build/signoff/NAME/spec and for its faults' runs below it."""
+    parts = os.path.normpath(os.path.abspath(spec_folder)).split(os.sep)
+    return parts[-5] if fault_of(spec_folder) else parts[-2]
+
+
 def corner_of(run):
     """tt_sample_3 belongs to tt."""
     return run.split("_sample_")[0]
@@ -143,9 +149,12 @@ def main(argv=None):
     corners = options.corners.split(",")
     try:
         merged = collections.OrderedDict()
+        several = len({config_of(folder) for folder in options.spec}) > 1
         for folder in options.spec:
             fault = fault_of(folder)
             for bench, times in collect(folder).items():
+                if several:
+                    bench = f"{config_of(folder)}: {bench}"
                 if fault:
                     bench = f"{bench}, fault {fault}"
                 if bench in merged:
