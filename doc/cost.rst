@@ -68,14 +68,17 @@ follows the channel's devices and the time points of its switchovers.
 3 Cost of each deck
 -------------------
 
-The table below gives the analysis time of each deck of
-`signoff run signoff/tinycapratio.toml` and `signoff run signoff/core.toml`
-at each corner, printed by `make cost` at the end of the CI run (.ci/run,
-make test) on a clean clone of commit 3cb5265 on 2026-12-21, which took
-19.7 min on 8 cores. The offset deck's row sums its 20 seeds, and a row
-under a fault is the planted fault's rerun. A command bench counts the
-decks that it runs (model) or the CPU time of its tools (Icarus for counter
-and reset, OpenROAD for flow).
+The table below gives the analysis time of each deck of every
+configuration in signoff/ at each corner, from the CI run (.ci/run, make
+test) on a clean clone of commit 7d6451a on 2026-12-21, which took 37 min
+on 8 cores with nothing else on the machine. That run's own `make cost`
+stopped on the bench name headroom, which two configurations now share,
+so the table was printed by `make cost` of commit cc59b11, which names
+each deck by its configuration, over the same run folders. The offset
+deck's row sums its 20 seeds, and a row under a fault is the planted
+fault's rerun. A command bench counts the decks that it runs (model) or
+the CPU time of its tools (Icarus for counter and reset, OpenROAD for
+flow).
 
 .. list-table::
    :header-rows: 1
@@ -84,139 +87,248 @@ and reset, OpenROAD for flow).
      - tt (s)
      - ss_cold (s)
      - ff_hot (s)
+     - ss_cold_rc_low (s)
+     - ss_hot_rc_high (s)
+     - ss_hot_rc_low (s)
+     - ff_hot_low_supply (s)
      - Total (min)
-   * - core
+   * - core: core
      - 0
      - 0
+     - 0
+     -
+     -
+     -
+     -
+     - 0.0
+   * - crossings: headroom
+     -
+     -
+     -
+     -
+     - 0
+     -
      - 0
      - 0.0
-   * - counter
-     - 12
+   * - crossings: supply
+     -
+     -
+     -
+     - 454
+     - 427
+     - 447
+     -
+     - 22.1
+   * - faults: counter
+     - 11
+     -
+     -
+     -
+     -
      -
      -
      - 0.2
-   * - current
-     - 57
-     -
-     -
-     - 0.9
-   * - flow
-     - 331
-     -
-     -
-     - 5.5
-   * - function
-     - 237
-     - 214
-     - 282
-     - 12.2
-   * - gain
-     - 174
-     - 172
-     - 194
-     - 9.0
-   * - headroom
+   * - faults: headroom
      -
      - 0
      -
+     -
+     -
+     -
+     -
      - 0.0
-   * - model
-     - 109
-     - 91
-     - 118
-     - 5.3
-   * - offset
-     - 732
+   * - faults: model
      -
      -
-     - 12.2
-   * - reset
+     - 113
+     -
+     -
+     -
+     -
+     - 1.9
+   * - tinycapratio: counter
+     - 12
+     -
+     -
+     -
+     -
+     -
+     -
+     - 0.2
+   * - tinycapratio: current
+     - 43
+     -
+     -
+     -
+     -
+     -
+     -
+     - 0.7
+   * - tinycapratio: flow
+     - 459
+     -
+     -
+     -
+     -
+     -
+     -
+     - 7.6
+   * - tinycapratio: function
+     - 277
+     - 233
+     - 316
+     -
+     -
+     -
+     -
+     - 13.8
+   * - tinycapratio: gain
+     - 205
+     - 203
+     - 254
+     -
+     -
+     -
+     -
+     - 11.0
+   * - tinycapratio: headroom
+     -
+     - 1
+     -
+     -
+     -
+     -
+     -
+     - 0.0
+   * - tinycapratio: model
+     - 123
+     - 116
+     - 122
+     -
+     -
+     -
+     -
+     - 6.0
+   * - tinycapratio: offset
+     - 877
+     -
+     -
+     -
+     -
+     -
+     -
+     - 14.6
+   * - tinycapratio: reset
      - 0
      -
      -
+     -
+     -
+     -
+     -
      - 0.0
-   * - ripple
-     - 422
-     - 442
-     - 442
+   * - tinycapratio: ripple
+     - 515
+     - 537
+     - 578
+     -
+     -
+     -
+     -
+     - 27.2
+   * - tinycapratio: startup
+     - 137
+     - 122
+     - 171
+     -
+     -
+     -
+     -
+     - 7.2
+   * - tinycapratio: step
+     - 421
+     - 430
+     - 510
+     -
+     -
+     -
+     -
+     - 22.7
+   * - tinycapratio: supply
+     - 432
+     - 403
+     - 472
+     -
+     -
+     -
+     -
      - 21.8
-   * - startup
-     - 125
-     - 100
-     - 151
-     - 6.3
-   * - step
-     - 365
-     - 343
-     - 390
-     - 18.3
-   * - supply
-     - 247
-     - 243
-     - 295
-     - 13.1
-   * - headroom, fault comp_bias_diode_narrow
+   * - faults: headroom, fault comp_bias_diode_narrow
      -
      - 0
      -
+     -
+     -
+     -
+     -
      - 0.0
-   * - model, fault comp_pair_narrow
-     - 59
-     - 58
-     - 82
-     - 3.3
-   * - counter, fault counter_window_short
-     - 8
+   * - faults: model, fault comp_pair_narrow
      -
      -
-     - 0.1
+     - 113
+     -
+     -
+     -
+     -
+     - 1.9
+   * - faults: counter, fault counter_window_short
+     - 15
+     -
+     -
+     -
+     -
+     -
+     -
+     - 0.3
    * - all decks
      -
      -
      -
-     - 108.2
+     -
+     -
+     -
+     -
+     - 159.2
 
 4 Against the budget
 --------------------
 
-The budget is 100 core-minutes for every configuration's `signoff run`
-together, and 60 s for the function deck at tt. The run above took 108.2
-core-minutes, so the first budget is missed by 8%, and the function deck
-took 237 s at tt, so the second is missed by a factor of four.
+The budget is 100 core-minutes for every configuration of the single
+channel together, read on a quiet machine, and 60 s for the function deck
+at tt. The run above read 159.2 core-minutes, and the function deck took
+277 s at tt, so both are missed as measured.
 
-Three things set the figure. The channel decks themselves took 93.8
-core-minutes. The model bench (5.3), its planted fault (3.3), the counter's
-flow (5.5) and its two Icarus benches (0.3) came with the model and the
-counter. The sign-off command runs eight simulations at once on the 8-core
-machine, and each runs slower beside the others: the model bench took 109,
-91 and 118 s at the three corners in the main part of the run, and 59, 58
-and 82 s when it ran again under its planted fault, which only changes the
-comparator's input pair, with fewer runs beside it. An earlier CI run
-(commit 46a8a40) read 79.9 core-minutes for the same channel decks, which
-took 6 to 50% longer in this run (the function deck also runs the counter
-and one more period now).
+The machine's speed moves between runs, so the figure is also compared
+with earlier runs deck by deck. The decks that this change did not touch
+(counter, current, flow, function, headroom, model, offset, reset, ripple
+and startup) read 77.3 core-minutes here against 64.4 in the CI run of
+commit 3cb5265, so this run ran 1.20 times slower. That run read 108.2
+core-minutes in all, and a review's clean-clone CI run of commit fcff21a,
+whose decks equal those of 3cb5265, read 72.8 on a quiet machine. Scaled
+by both ratios, the run above comes to about 89 core-minutes on the
+review's machine. A sign-off run of commit fcff21a made beside an earlier
+CI run of this change read 203.5 core-minutes, almost three times the
+review's figure, which shows how far load moves the measure.
 
-To see what a 2-core machine would read, the same configuration was run
-again on the CI clone of commit 3cb5265 with two simulations at a time
-(`signoff run -j 2 signoff/tinycapratio.toml`, 56 min). It ended SIGNOFF
-OPEN with the same figures and read 105.0 core-minutes, against 108.2 with
-eight at a time. The function deck took 180, 174 and 248 s, about a quarter
-less, but the offset, ripple and supply decks took as long as before. So
-running fewer simulations at once does not bring the figure under 100 on
-this machine, and the budget is missed in both runs. A last CI run on commit
-3009cf0, which differs from 3cb5265 in docs and in two checks of .ci/run,
-gave the same figures and verdicts in 23.6 min and read 133.6
-core-minutes, with most decks 19 to 28% slower than in the run above, so
-the machine's speed also moves by that much between runs.
-
-The function deck must run the 20 periods of a 2.6 pF node that its two
-settling windows need, about 9.1 us at tt, and the channel costs about
-17 s of CPU a microsecond with the machine lightly loaded, because each
-switchover is a chain of fast edges through about 340 MOSFETs. Section 2
-shows that no simulator setting removes that cost. The remaining cuts
-would have to come from the circuits: fewer devices and fewer cascaded
-stages in the comparator's select and precharge chain and in the latch's
-blanking.
+The change added about 22 core-minutes here for the crossing
+configuration (three supply decks), and made the supply deck 1.7 times
+and the gain and step decks about 1.1 and 1.2 times as long (the three
+decks old and new run side by side at tt): the supply deck reads a third
+supply, and the gain and step decks run each state from en low with two
+windows. The planted faults now run in their own configuration, with the
+model at ff_hot alone, at about the cost that they had before. Cutting
+the cost further needs a leaner channel netlist or shorter supply runs,
+which were not attempted.
 
 5 Function deck with the counter
 --------------------------------

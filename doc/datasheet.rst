@@ -123,7 +123,7 @@ The counter's ports are listed in the table below.
 
 The table below gives every row of the specification at each corner, from
 the `signoff run signoff/tinycapratio.toml` of the CI run (.ci/run, make
-test) on a clean clone of commit 3cb5265 on 2026-12-21, which ended SIGNOFF
+test) on a clean clone of commit 7d6451a on 2026-12-21, which ended SIGNOFF
 OPEN. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and
 cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low). Every channel
 figure simulates the matched core drawn and extracted (capacitance only)
@@ -143,87 +143,87 @@ estimates from .noise, because ngspice has no periodic noise analysis.
      - Source
    * - 2.6 pF reading error from the counter's words (%)
      - -5 to 5 at tt, -20 to 20
-     - -1.41
-     - -12.24
-     - +11.38
+     - -1.49
+     - -12.36
+     - +11.04
      - extracted
    * - Reading over periods 11 to 18 against 3 to 10 (fF)
      - 0.5 max
-     - 0.02
-     - 0.02
+     - 0.09
+     - 0.09
      - 0.03
      - extracted
    * - Start-up after a 5 us supply ramp (us)
      - 5 max
-     - 1.30
-     - 1.34
-     - 1.74
+     - 1.54
+     - 1.43
+     - 1.52
      - extracted
    * - Least saturation margin at 1.62 V (mV)
      - 50 min
      -
-     - 60.7
+     - 63.2
      -
      - extracted
    * - Offset, equal 2.0 pF, mean minus and plus 3 sigma of 20 seeds (%)
      - -2.5 to 2.5
-     - -1.79 to +1.51
+     - -1.98 to +1.35
      -
      -
      - extracted
    * - Uncorrected 0.2 pF test step (%)
      - -6 to 6
-     - -4.33
-     - -5.84
-     - -4.82
+     - -4.02
+     - -5.58
+     - -4.61
      - extracted
    * - 100 fF step scaled by the test step (%)
      - -3 to 3
-     - -1.11
-     - -11.77
-     - +11.95
+     - -0.98
+     - -11.59
+     - +11.30
      - extracted, out of reach
    * - Same, simulated MIM corner factor divided out (%)
      - -3 to 3
-     - -1.11
-     - +0.31
-     - -2.31
+     - -0.98
+     - +0.51
+     - -2.87
      - extracted
-   * - Supply shift from 1.62 to 1.98 V, 2.0 pF (fF)
+   * - Supply excursion over 1.62, 1.8 and 1.98 V, 2.0 pF (fF)
      - 10 max
-     - 0.70
-     - 1.34
-     - 0.61
+     - 0.87
+     - 1.14
+     - 0.77
      - extracted
-   * - Supply shift from 1.62 to 1.98 V, 3.2 pF (fF)
+   * - Supply excursion over 1.62, 1.8 and 1.98 V, 3.2 pF (fF)
      - 10 max
-     - 5.92
-     - 9.06
-     - 0.34
+     - 7.24
+     - 8.88
+     - 2.27
      - extracted
    * - Shift under 20 mV pp of 23 MHz ripple, 2.0 pF (fF)
      - 3 max (stretch 1)
-     - 0.28
-     - 0.76
-     - 1.27
+     - 0.26
+     - 0.75
+     - 1.35
      - extracted
    * - Supply current, counter excluded (uA)
      - 150 max
-     - 110.4
+     - 108.7
      -
      -
      - extracted
    * - Resolution at 2.0 pF over 128 periods, quantization included (fF rms)
      - 1 max (stretch 0.5)
-     - 0.76
-     - 0.74
-     - 0.85
+     - 0.77
+     - 0.75
+     - 0.86
      - model, estimate
    * - Model period against the channel's, 2.0 pF (%)
      - -2 to 2
-     - +0.07
-     - -0.87
-     - +1.01
+     - -0.06
+     - -0.91
+     - +1.00
      - model against extracted
    * - Counter testbench, failed checks
      - 0
@@ -257,7 +257,43 @@ estimates from .noise, because ngspice has no periodic noise analysis.
      - routed layout
 
 The counter and flow rows run at no process corner, so they are printed
-under tt. The flow times the routed counter at the kit's nearest Liberty
+under tt. The gain and step rows start each state from en low as the
+counter does, and read a first window of three periods after two
+discarded. The next three periods move the gain row by -0.61, -0.17 and
+-0.62% and the MIM-corrected step by +0.54, -0.44 and +0.74%.
+
+The crossing configuration (signoff/crossings.toml) holds the supply and
+headroom rows at the crossings of process, temperature and passives where
+they have the least margin (doc/crossings.rst). Its figures from the same
+run are given in the table below, all on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - ss, 1.62 V, 0 C, passives low
+     - ss, 1.62 V, 70 C, passives high
+     - ss, 1.62 V, 70 C, passives low
+     - ff, 1.62 V, 70 C
+   * - Supply excursion, 2.0 pF (fF)
+     - 10 max
+     - 4.40
+     - 1.35
+     - 4.21
+     -
+   * - Supply excursion, 3.2 pF (fF)
+     - 10 max
+     - 20.02
+     - 8.30
+     - 18.88
+     -
+   * - Least saturation margin (mV)
+     - 50 min
+     -
+     - 57.5
+     -
+     - 59.4 The flow times the routed counter at the kit's nearest Liberty
 views outside the supply range (doc/flow.rst).
 
 The model's terms at each corner are given in the table below, from the
@@ -275,54 +311,57 @@ over noisy edges (2,000 conversions) agrees with the closed form.
      - ss_cold
      - ff_hot
    * - Sensor period, model (ns)
-     - 333.4
-     - 302.1
-     - 366.3
+     - 348.9
+     - 320.1
+     - 378.1
    * - Reference period, model (ns)
-     - 333.8
-     - 339.2
-     - 325.2
+     - 349.6
+     - 359.7
+     - 336.0
    * - Sensor C_p, electrode excluded (fF)
-     - 68.6
-     - 64.6
-     - 85.7
+     - 72.5
+     - 68.2
+     - 90.2
    * - Loop delay as capacitance C_d (fF)
-     - 34.6
-     - 54.4
-     - 23.7
+     - 33.3
+     - 51.6
+     - 23.1
    * - Threshold noise per crossing, estimate (uV rms)
-     - 646
+     - 648
      - 538
-     - 843
+     - 845
    * - Quantization (fF rms)
+     - 0.27
      - 0.28
-     - 0.30
-     - 0.28
+     - 0.27
    * - Jitter (fF rms)
-     - 0.60
+     - 0.61
      - 0.57
-     - 0.71
-   * - Source and sink noise (fF rms)
-     - 0.37
-     - 0.37
-     - 0.37
-   * - Total, closed form (fF rms)
-     - 0.76
-     - 0.74
-     - 0.85
-   * - Total, Monte Carlo of the words (fF rms)
-     - 0.75
      - 0.72
-     - 0.84
+   * - Source and sink noise (fF rms)
+     - 0.39
+     - 0.40
+     - 0.40
+   * - Total, closed form (fF rms)
+     - 0.77
+     - 0.75
+     - 0.86
+   * - Total, Monte Carlo of the words (fF rms)
+     - 0.77
+     - 0.72
+     - 0.85
 
 Records too long for CI come from the model (`make records`, from the same
 run). Its reading is a straight line in the electrode within 0.2 fF from
 2.0 to 3.2 pF at every corner, and 64 periods of each oscillator resolve
-1.1 to 1.2 fF. The model predicts the supply shift at 3.2 pF as 5.1, 7.1
-and -3.2 fF (transistors 5.9, 9.1 and 0.3 fF) and the coherent ripple shift
-as 0.7 to 0.8 fF (transistors 0.3 to 1.3 fF). It holds the currents at the
-corner and leaves out the comparator's own supply rejection, so these
-predictions stand beside the transistor rows and replace none.
+1.1 to 1.2 fF. Between the supply ends the model interpolates its block
+figures linearly in supply. It predicts the largest excursion of the
+3.2 pF reading over 1.62, 1.8 and 1.98 V as 5.4, 6.7 and 4.3 fF at tt,
+ss_cold and ff_hot (transistors 7.2, 8.9 and 2.3 fF) and the coherent
+ripple shift as 0.7 to 0.8 fF (transistors 0.3 to 1.4 fF). It holds the
+currents at the corner and leaves out the comparator's own supply
+rejection, so these predictions stand beside the transistor rows and
+replace none.
 
 5 Typical curves
 ----------------
@@ -342,8 +381,10 @@ cap corner, which the host removes with the test capacitors.
 
 .. image:: curve_reading.png
 
-The supply shift from 1.62 to 1.98 V that the model predicts grows with the
-electrode, because the common capacitance C_p + C_d pulls the reading
+The reading against supply that the model predicts is drawn for a 2.0 and
+a 3.2 pF electrode from 1.62 to 1.98 V, each from its own reading at
+1.62 V, with the supply bench's three points beside it. The 3.2 pF reading
+moves most, because the common capacitance C_p + C_d pulls the reading
 towards the reference.
 
 .. image:: curve_supply.png
@@ -381,7 +422,9 @@ words stay valid until the next start. start must come from the host's clk
 domain, because the counter has no synchronizer on it.
 
 The conversion timing is given in the table below for the model's periods
-at each corner (model bench, same run).
+at each corner (model bench, same run). A conversion lasts about 131
+periods of the slower oscillator, two discarded, 128 counted and one to
+close the window, and four clock cycles more.
 
 .. list-table::
    :header-rows: 1
@@ -391,17 +434,17 @@ at each corner (model bench, same run).
      - ss_cold
      - ff_hot
    * - count_s
-     - 4267
-     - 3867
-     - 4689
+     - 4466
+     - 4098
+     - 4840
    * - count_r
-     - 4272
-     - 4342
-     - 4162
+     - 4475
+     - 4604
+     - 4301
    * - start to done (us)
-     - 43.8
-     - 44.5
-     - 48.0
+     - 45.8
+     - 47.2
+     - 49.6
 
 At 3.2 pF the sensor's period grows by about 57%, and the conversion with
 it. A whole 128-period conversion of the transistor channel with the
@@ -433,7 +476,7 @@ the swing, and the two discarded periods cover them.
 
 The bias and ladder start with the supply. The startup row ramps the supply
 from 0 to VDD in 5 us with en tied high, and both oscillators give their
-fourth rising edge 1.30 to 1.74 us after the end of the ramp (section 4).
+fourth rising edge 1.43 to 1.54 us after the end of the ramp (section 4).
 In normal use the counter holds en low until the first start.
 
 7 Known limits
@@ -450,26 +493,32 @@ or in doc/failures.rst with its reason.
      - Best figure
      - Reason
    * - 100 fF step scaled by the test step, limit 3%
-     - -1.11% at tt, -11.77% at ss_cold, +11.95% at ff_hot
+     - -0.98% at tt, -11.59% at ss_cold, +11.30% at ff_hot
      - The electrode is absolute, while every on-chip step follows the MIM's cap corner (+13.6%, -12.7%) or the process corner. Three designs were tried (doc/failures.rst item 10). With the simulated MIM factor divided out the step holds 3% at every corner.
+   * - Supply excursion at 3.2 pF at slow silicon with the passives low (crossings), limit 10 fF
+     - 20.0 fF at 0 C, 18.9 fF at 70 C
+     - The comparator's supply compensation follows a MOS threshold and follows least at slow silicon, and with the reference MIM low the reading's sensitivity to the loop's common capacitance is about 0.9 (doc/crossings.rst). The repair is a loop delay that scales as VDD / I_bias.
+   * - Sign-off of the rows after the locked step row
+     - signoff stops its spec check at the step row
+     - signoff 1.6c reads the step row's out_of_reach entries as paths of records, and the locked entries are sentences. Every row's own status is still in signoff's table, and tinycapratio/table_check.py fails on any missed row that is not pending (signoff/pending, tool row).
    * - Resolution stretch, 0.5 fF
-     - 0.74 to 0.85 fF
-     - The comparator's threshold noise gives 0.57 to 0.71 fF of jitter over 128 periods. The stretch needs about 0.3 mV per crossing, or 512 periods (0.47 to 0.52 fF).
+     - 0.75 to 0.86 fF
+     - The comparator's threshold noise gives 0.57 to 0.72 fF of jitter over 128 periods. The stretch needs about 0.3 mV per crossing, or more than 512 periods (0.49 to 0.54 fF at 512).
    * - Ripple stretch, 1 fF
-     - 1.27 fF at ff_hot
+     - 1.35 fF at ff_hot
      - Met at tt and ss_cold.
    * - Whole-loop C_d change of 2 fF or less from 1.62 to 1.98 V (architecture budget)
      - missed at tt and ss_cold
-     - The supply rows are met at every corner, with 0.94 fF of margin at ss_cold on the 3.2 pF shift (doc/failures.rst item 8).
-   * - Supply shift at ss, 70 C (a crossing outside the locked corners)
-     - 12.7 fF at 3.2 pF
-     - make temperature, doc/crossings.rst.
-   * - Source cascode margin at ff, 1.62 V, 70 C (a crossing)
-     - -61 mV
-     - doc/failures.rst item 13.
+     - The supply rows are met at every locked corner, with 1.12 fF of margin at ss_cold on the 3.2 pF excursion (doc/failures.rst item 8).
+   * - Design margins of 1% on the gain row and 3 fF on the supply rows (design review)
+     - 0.42% and 1.12 fF at ss_cold, and 0.13% on the MIM-corrected step at ff_hot
+     - The reference node's fixed capacitance and the loop delay set both (doc/design_review.rst).
    * - Kick of one comparator's reference switch on the other's input (design review budget 15 uV)
      - 17.0 and 26.6 uV
-     - The pulling run, which the budget stands for, shows no lock (doc/design_review.rst).
+     - The pulling run, which the budget stands for, shows no lock (doc/design_review.rst). Not run again on the present core.
    * - CPU of the sign-off runs, 100 core-minutes, and of the function deck, 60 s at tt
-     - 108.2 core-minutes, function deck 237 s at tt
+     - 159.2 core-minutes (about 89 on the review's machine), function deck 277 s at tt
      - doc/cost.rst.
+   * - Eight-column array
+     - not built
+     - Later work (signoff/pending).

@@ -161,7 +161,7 @@ corners named, which are not kept in the repository.
      - Simulation cost
      - 160 core-minutes for one sign-off run
      - serious
-     - Shorter windows, mode changes inside one run, a coherent ripple deck with short windows, four fewer inverters a comparator, and an offset deck that reads one period. Every deck reports its analysis time, and two CI runs of the same decks read 79.9 and 103.7 core-minutes against 100. The function deck still takes 191 to 228 s at tt against 60 s
+     - Shorter windows, mode changes inside one run, a coherent ripple deck with short windows, four fewer inverters a comparator, and an offset deck that reads one period. Every deck reports its analysis time. The CI run of commit 7d6451a, which adds the crossing configuration and the longer supply, gain and step decks, read 159.2 core-minutes against 100, about 89 on the scale of the review's own measurement (doc/cost.rst). The function deck takes 277 s at tt against 60 s
      - doc/cost.rst from the CI run (make cost)
    * - 22
      - Ripple bench never coherent
@@ -221,13 +221,13 @@ corners named, which are not kept in the repository.
      - The supply bench read the two ends of the range only
      - At tt the 3.2 pF reading rose 7.1 fF from 1.62 to 1.8 V and fell 1.3 fF above, while the row printed 5.92 fF. At ff_hot the ends cancelled to 0.34 fF
      - serious
-     - The supply deck reads 2.0 and 3.2 pF at 1.62, 1.8 and 1.98 V, and each figure is the largest excursion of the reading over the three. `make records` draws the model's curve between the points. The CI run reads @@SUPPLY32@@ fF at 3.2 pF at tt, ss_cold and ff_hot
+     - The supply deck reads 2.0 and 3.2 pF at 1.62, 1.8 and 1.98 V, and each figure is the largest excursion of the reading over the three. `make records` draws the model's curve between the points. The CI run of commit 7d6451a reads 7.24, 8.88 and 2.27 fF at 3.2 pF at tt, ss_cold and ff_hot, against 5.92, 9.06 and 0.34 fF read at the two ends before
      - supply_2p0 and supply_3p2 rows; tests/test_ratio.py; make records
    * - 32
      - Gain and step benches changed mode mid-run, which the counter never does
      - The counter sets tsel and tstep only as it raises en. The decks raised tstep mid-ramp and read four periods after the charge sharing, and their reading moved by about 1% of the step between two- and four-period windows
      - serious
-     - Each state is its own run from en low, with tsel and tstep switched as en rises, as the counter switches them from the state before. Two periods are discarded, a window of three periods gives the figure and the next three show it settled. The CI run reads @@GAIN@@ on the gain row, and the second window moves it by @@GAINSHIFT@@
+     - Each state is its own run from en low, with tsel and tstep switched as en rises, as the counter switches them from the state before. Two periods are discarded, a window of three periods gives the figure and the next three show it settled. The CI run of commit 7d6451a reads -4.02, -5.58 and -4.61% on the gain row at tt, ss_cold and ff_hot, and the second window moves it by -0.61, -0.17 and -0.62%
      - gain, step, step_tt and step_mim rows; window_shift_pct figures
    * - 33
      - Source and sink pairs drawn side by side, not in common centroid
@@ -239,7 +239,7 @@ corners named, which are not kept in the repository.
      - Bench scatter against the thinnest margins
      - The gain row kept 0.16% at ss_cold and the supply row 0.94 fF at ss_cold, inside the scatter of a four-period window and of a two-point supply reading. The ripple figure is the worst of three phases and can understate the worst phase by up to 13%
      - moderate
-     - Margins are now read from settled windows over three supplies. The design targets of 1% on the gain row and 3 fF on each supply row are not met: @@MARGINS@@. The ripple deck still reads three phases, and 13% of its largest figure (@@RIPPLE@@) stays inside the 3 fF row
+     - Margins are now read from settled windows over three supplies. The design targets of 1% on the gain row and 3 fF on each supply row are not met: the gain row keeps 0.42% at ss_cold, the 3.2 pF supply row 1.12 fF at ss_cold and step_mim 0.13% at ff_hot (CI run of commit 7d6451a). The ripple deck still reads three phases, and its largest figure, 1.35 fF at ff_hot, stays inside the 3 fF row with 13% added
      - gain, supply and ripple rows; window_shift_pct figures
 
 3 Review runs

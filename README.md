@@ -3,7 +3,7 @@
 tinycapratio is a capacitance-to-ratio readout macro for a label-free DNA
 hybridization array. It reads one grounded interdigitated electrode of 2.0 to
 3.2 pF as the period ratio of two relaxation oscillators on SKY130 1.8 V
-devices, and resolves 1 fF rms at 2.0 pF (0.74 to 0.85 fF over the corners,
+devices, and resolves 1 fF rms at 2.0 pF (0.75 to 0.86 fF over the corners,
 model). The sensor oscillator ramps
 the electrode and the reference oscillator ramps an on-chip 2.0 pF
 cap_mim_m3_1. Both take 5 uA from one bias and compare against one
@@ -41,49 +41,69 @@ extracted netlist.
 ## 2 Results
 
 The macro was signed off with its matched core drawn and extracted (every
-other block on its schematic) by the `signoff run signoff/tinycapratio.toml`
-of the CI run (.ci/run, make test) on a clean clone of commit 3cb5265 on
-2026-12-21, which ended SIGNOFF OPEN after 19.7 min on 8 cores and 108.2
-core-minutes of analysis time (doc/cost.rst). A last CI run on commit
-3009cf0 gave the same figures and verdicts in 23.6 min and 133.6
-core-minutes. The table below gives its
-figures, and doc/datasheet.rst gives them with the model's terms and the
-typical curves. The only open row is the scaled step, listed with its
-reason in signoff/pending. signoff/core.toml, the drawn core alone, ended
-SIGNOFF PASS in the same run (DRC and LVS clean, core_step within 1.1% at
-every corner). The three planted circuit and counter faults were caught.
+other block on its schematic) by the CI run (.ci/run, make test) on a
+clean clone of commit 7d6451a on 2026-12-21, which took 37 min on 8 cores
+and 159.2 core-minutes of analysis time (doc/cost.rst). In that run
+signoff/core.toml (the drawn core alone, DRC and LVS clean, core_step
+within 1.6% at every corner) and signoff/faults.toml (the three planted
+circuit and counter faults, each caught) ended SIGNOFF PASS, and
+signoff/tinycapratio.toml and signoff/crossings.toml ended SIGNOFF OPEN.
+Its `make cost` step then stopped on a bench name that two configurations
+share, which commit cc59b11 mends, so the cost was read again from the same
+run folders. The table below gives the figures of that run, and
+doc/datasheet.rst gives them with the model's terms and the typical curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| 2.6 pF reading error from the counter's words (%) | -5 to 5 at tt, -20 to 20 | -1.41 | -12.24 | +11.38 | met |
-| Readings over periods 3 to 10 and 11 to 18 (fF) | <= 0.5 | 0.02 | 0.02 | 0.03 | met |
-| Start-up after a 5 us ramp (us) | <= 5 | 1.30 | 1.34 | 1.74 | met |
-| Least saturation margin (mV) | >= 50 |  | 60.7 |  | met |
-| Uncorrected 0.2 pF test step (%) | -6 to 6 | -4.33 | -5.84 | -4.82 | met |
-| 100 fF step scaled by the test step (%) | -3 to 3 | -1.11 | -11.77 | +11.95 | open, MIM corner |
-| Same, MIM corner factor divided out (%) | -3 to 3 | -1.11 | +0.31 | -2.31 | met |
-| Supply shift, 2.0 pF (fF) | <= 10 | 0.70 | 1.34 | 0.61 | met |
-| Supply shift, 3.2 pF (fF) | <= 10 | 5.92 | 9.06 | 0.34 | met |
-| Ripple shift, coherent, worst phase (fF) | <= 3 (stretch 1) | 0.28 | 0.76 | 1.27 | met, stretch missed at ff_hot |
-| Supply current (uA) | <= 150 | 110.4 | | | met |
-| Offset, equal 2.0 pF, mean and 3 sigma of 20 seeds (%) | -2.5 to 2.5 | -1.79 to +1.51 | | | met |
-| Resolution at 2.0 pF, 128 periods, model (fF rms) | <= 1 (stretch 0.5) | 0.76 | 0.74 | 0.85 | met, stretch missed |
-| Model period against the channel (%) | -2 to 2 | +0.07 | -0.87 | +1.01 | met |
+| 2.6 pF reading error from the counter's words (%) | -5 to 5 at tt, -20 to 20 | -1.49 | -12.36 | +11.04 | met |
+| Readings over periods 3 to 10 and 11 to 18 (fF) | <= 0.5 | 0.03 | 0.09 | 0.09 | met |
+| Start-up after a 5 us ramp (us) | <= 5 | 1.54 | 1.43 | 1.52 | met |
+| Least saturation margin (mV) | >= 50 |  | 63.2 |  | met |
+| Uncorrected 0.2 pF test step (%) | -6 to 6 | -4.02 | -5.58 | -4.61 | met |
+| 100 fF step scaled by the test step (%) | -3 to 3 | -0.98 | -11.59 | +11.30 | open, out of reach |
+| Same, MIM corner factor divided out (%) | -3 to 3 | -0.98 | +0.51 | -2.87 | met |
+| Supply excursion over 1.62, 1.8 and 1.98 V, 2.0 pF (fF) | <= 10 | 0.87 | 1.14 | 0.77 | met |
+| Supply excursion over 1.62, 1.8 and 1.98 V, 3.2 pF (fF) | <= 10 | 7.24 | 8.88 | 2.27 | met |
+| Ripple shift, coherent, worst phase (fF) | <= 3 (stretch 1) | 0.26 | 0.75 | 1.35 | met, stretch missed at ff_hot |
+| Supply current (uA) | <= 150 | 108.7 | | | met |
+| Offset, equal 2.0 pF, mean and 3 sigma of 20 seeds (%) | -2.5 to 2.5 | -1.98 to +1.35 | | | met |
+| Resolution at 2.0 pF, 128 periods, model (fF rms) | <= 1 (stretch 0.5) | 0.77 | 0.75 | 0.86 | met, stretch missed |
+| Model period against the channel (%) | -2 to 2 | -0.06 | -0.91 | +1.00 | met |
 | Counter testbench, failed checks | 0 | 0 | | | met |
 | Outputs unknown after reset | 0 | 0 | | | met |
 | Routed counter, violations | 0 | 0 | | | met |
 | Counter setup and hold slack, 5% derate (ns) | >= 0 | 0.619 and 0.159 | | | met |
 
-The scaled step misses at the cap corners because every on-chip step
-follows either the MIM's cap corner or the process corner, while the
-electrode does not (three attempts, doc/failures.rst item 10); the project
-row with the MIM corner factor divided out holds. The supply shift at
-3.2 pF is met at every corner with a capacitance on each comparator input
-that grows with the supply (doc/failures.rst item 8, third attempt), but
-the whole-loop budget of 2 fF of common capacitance is still missed at tt
-and ss_cold, and the margins at ss_cold are thin (0.94 fF on the supply
-shift and 0.16% on the test step). The CPU budget of 100 core-minutes and
-the function deck's 60 s are missed (doc/cost.rst).
+The crossing configuration holds the supply and headroom rows at the
+crossings of process, temperature and passives that leave them the least
+margin (doc/crossings.rst). Its figures from the same run are given in the
+table below.
+
+| Row | Limit | ss, 1.62 V, 0 C, passives low | ss, 1.62 V, 70 C, passives high | ss, 1.62 V, 70 C, passives low | ff, 1.62 V, 70 C | Status |
+|---|---|---|---|---|---|---|
+| Supply excursion, 2.0 pF (fF) | <= 10 | 4.40 | 1.35 | 4.21 | | met |
+| Supply excursion, 3.2 pF (fF) | <= 10 | 20.02 | 8.30 | 18.88 | | open |
+| Least saturation margin (mV) | >= 50 | | 57.5 | | 59.4 | met |
+
+The open items are listed with their reasons in signoff/pending. The scaled
+step misses at the cap corners, because every on-chip step follows either
+the MIM's cap corner or the process corner while the electrode does not
+(three recorded attempts, doc/failures.rst item 10). The project row with
+the MIM corner factor divided out holds. The 3.2 pF supply row is missed
+at slow silicon with the passives low, where the comparator's
+threshold-following supply compensation follows least and the reading's
+sensitivity to the loop's common capacitance is largest. The repair is a
+loop delay that scales as VDD / I_bias. signoff 1.6c stops its spec check
+at the locked step row, whose out_of_reach entries are sentences where
+signoff reads the paths of records, so no row after it is judged by
+signoff itself. That item is a tool row in signoff/pending, and
+tinycapratio/table_check.py, run by make signoff, fails on any row that
+signoff's own table shows missed and that is neither a stretch row nor
+pending. The thin margins are 0.42% on the gain row and 1.12 fF on the
+3.2 pF supply row at ss_cold, and 0.13% on the MIM-corrected step at
+ff_hot. The CPU budget of 100 core-minutes and the function deck's 60 s
+are missed as measured on this machine (doc/cost.rst). The eight-column
+array is not built.
 
 ## 3 Use
 
@@ -108,7 +128,7 @@ The make targets are listed in the table below.
 | make counter | the counter's self-checking testbench in Icarus (bench/counter), printing its failed checks |
 | make reset | the counter's reset test in Icarus, printing the output bits left unknown after reset |
 | make counter-fault | plants tests/faults/counter_window_short.patch in a copy and shows the counter row catching it (review/counter_fault.toml) |
-| make test | regenerates the test cases, runs pytest, then `signoff run` on each configuration in signoff/, then make cost |
+| make test | regenerates the test cases, runs pytest, then `signoff run` on each configuration in signoff/ and the table check of the channel's rows, then make cost |
 | make cost | the CPU time of every deck of the last sign-off runs, read from their run logs |
 | make bench BENCH=model CORNER=tt | the block runs, the model filled from them and its check against a 2.0 pF channel run at one corner |
 | make records | from the last sign-off run: linearity from 2.0 to 3.2 pF, resolution against periods, the readings at 1.62, 1.8 and 1.98 V, and the supply and ripple shifts that the model predicts beside the transistor figures, in build/records/records.md |
