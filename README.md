@@ -40,15 +40,15 @@ extracted netlist.
 
 ## 2 Results
 
-The macro was signed off with its matched core drawn and extracted (every
+The macro was judged with its matched core drawn and extracted (every
 other block on its schematic) by the CI run (.ci/run, make test) on a
 clean clone of commit 7d6451a on 2026-12-21, which took 37 min on 8 cores
 and 159.2 core-minutes of analysis time (doc/cost.rst). In that run
 signoff/core.toml (the drawn core alone, DRC and LVS clean, core_step
 within 1.6% at every corner) and signoff/faults.toml (the three planted
 circuit and counter faults, each caught) ended SIGNOFF PASS, and
-signoff/tinycapratio.toml and signoff/crossings.toml ended SIGNOFF OPEN.
-Its `make cost` step then stopped on a bench name that two configurations
+signoff/tinycapratio.toml and signoff/crossings.toml ended SIGNOFF OPEN,
+so the channel is not signed off. Its `make cost` step then stopped on a bench name that two configurations
 share, which commit cc59b11 mends, so the cost was read again from the same
 run folders. The table below gives the figures of that run, and
 doc/datasheet.rst gives them with the model's terms and the typical curves.
