@@ -318,7 +318,11 @@ whose decks equal those of 3cb5265, read 72.8 on a quiet machine. Scaled
 by both ratios, the run above comes to about 89 core-minutes on the
 review's machine. A sign-off run of commit fcff21a made beside an earlier
 CI run of this change read 203.5 core-minutes, almost three times the
-review's figure, which shows how far load moves the measure.
+review's figure, which shows how far load moves the measure. A last clean-clone CI run on commit
+5448c7d, whose circuits and benches equal those of 7d6451a and which
+gave the same figures to the last digit, read 173.5 core-minutes in
+38 min, with the ripple, gain, step and supply decks 16 to 30% slower
+than in the run above.
 
 The change added about 22 core-minutes here for the crossing
 configuration (three supply decks), and made the supply deck 1.7 times
