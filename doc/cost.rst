@@ -321,7 +321,7 @@ CI run of this change read 203.5 core-minutes, almost three times the
 review's figure, which shows how far load moves the measure. A last clean-clone CI run on commit
 5448c7d, whose circuits and benches equal those of 7d6451a and which
 gave the same figures to the last digit, read 173.5 core-minutes in
-38 min, with the ripple, gain, step and supply decks 16 to 30% slower
+39 min, with the ripple, gain, step and supply decks 16 to 29% slower
 than in the run above.
 
 The change added about 22 core-minutes here for the crossing
