@@ -121,7 +121,8 @@ XMHDP   plate_ref    vdd     vhold        vdd sky130_fd_pr__pfet_01v8_lvt W=0.42
 * ----------------------------------------------------------------------------
 * Units are drawn 9.55 um square, not 9.85, because extraction adds about
 * 12 fF of edge and strap capacitance to each, and the reference must read
-* 2.0 pF against the electrode.
+* 2.0 pF against the electrode. The schematic view adds that capacitance
+* from circuits/tcr_core_wires.sp (make schematic).
 XCR01   plate_ref    vss                      sky130_fd_pr__cap_mim_m3_1  W=9.55 L=9.55                                       $ reference unit
 XCR02   plate_ref    vss                      sky130_fd_pr__cap_mim_m3_1  W=9.55 L=9.55                                       $ reference unit
 XCR03   plate_ref    vss                      sky130_fd_pr__cap_mim_m3_1  W=9.55 L=9.55                                       $ reference unit
