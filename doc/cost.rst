@@ -334,6 +334,16 @@ model at ff_hot alone, at about the cost that they had before. Cutting
 the cost further needs a leaner channel netlist or shorter supply runs,
 which were not attempted.
 
+The schematic configuration (signoff/schematic.toml) runs the offset
+deck's 20 seeds once more, with the core on its schematic, because the
+specification judges the offset there. Its 20 runs and the extracted
+offset deck's 20 runs, made side by side at tt with `signoff sim` on a
+clean clone of commit d9e49a3 (40 runs on 8 cores), read 2,159 s and
+2,257 s of analysis time, so the schematic deck costs 0.96 times the
+extracted one. At the 877 s that the extracted deck read in the run above
+it adds about 14 core-minutes, to about 173 as measured there and about
+97 on the scale of the review's machine.
+
 5 Function deck with the counter
 --------------------------------
 

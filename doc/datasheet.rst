@@ -127,7 +127,13 @@ test) on a clean clone of commit 7d6451a on 2026-12-21, which ended SIGNOFF
 OPEN. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and
 cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low). Every channel
 figure simulates the matched core drawn and extracted (capacitance only)
-with every other block on its schematic, and is marked extracted. Model
+with every other block on its schematic, and is marked extracted, except
+the offset. The specification judges the offset on the schematic, so its
+figure comes from `signoff run signoff/schematic.toml` on a clean clone of
+commit d9e49a3, with every block on its schematic and the core's plates
+carrying their estimated wire load (116, 121 and 16 fF to vss on the
+reference, test and step plates, within 2 fF of the drawn core), and is
+marked schematic. Model
 figures come from the model bench at the same corner, whose noise terms are
 estimates from .noise, because ngspice has no periodic noise analysis.
 
@@ -167,10 +173,10 @@ estimates from .noise, because ngspice has no periodic noise analysis.
      - extracted
    * - Offset, equal 2.0 pF, mean minus and plus 3 sigma of 20 seeds (%)
      - -2.5 to 2.5
-     - -1.98 to +1.35
+     - -1.27 to +1.14
      -
      -
-     - extracted
+     - schematic
    * - Uncorrected 0.2 pF test step (%)
      - -6 to 6
      - -4.02

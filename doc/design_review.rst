@@ -17,8 +17,8 @@ designed and joined, are added below in the same form.
 Each finding is listed with its failing case, its severity, the fix that the
 circuit carries (or the reason for none) and the test or run that covers it.
 Findings 14 to 20 come from the review of the first channel, 22 to 25 from
-a second review of the plan, and 29 to 34 from the review of the built
-channel. Figures of findings 1 to 8 are the
+a second review of the plan, 29 to 34 from the review of the built
+channel, and 35 from a later review of the schematic view. Figures of findings 1 to 8 are the
 review's own arithmetic. Sign-off
 figures come from the `make test` run in CI, and the channel figures of
 findings 9 and 12 from the offset, current and step decks at tt. The
@@ -241,6 +241,12 @@ corners named, which are not kept in the repository.
      - moderate
      - Margins are now read from settled windows over three supplies. The design targets of 1% on the gain row and 3 fF on each supply row are not met: the gain row keeps 0.42% at ss_cold, the 3.2 pF supply row 1.12 fF at ss_cold and step_mim 0.13% at ff_hot (CI run of commit 7d6451a). The ripple deck still reads three phases, and its largest figure, 1.35 fF at ff_hot, stays inside the 3 fF row with 13% added
      - gain, supply and ripple rows; window_shift_pct figures
+   * - 35
+     - Schematic core lacked plate wire load
+     - Offset on the schematic read +4.50 to +7.07%
+     - serious
+     - Estimated plate loads added to the core's schematic view, checked against extraction. Now -1.27 to +1.14%
+     - offset row in signoff/schematic.toml; make wires
 
 3 Review runs
 -------------

@@ -567,3 +567,27 @@ linear step until the sense switch carries no DC current (under 1 nA),
 then reads both ports. The model now agrees within -0.91%, -0.06% and
 +1.00% at ss_cold, tt and ff_hot (`signoff sim` of the model bench at each
 corner on commit 981c5b8's deck).
+
+
+23 Offset 6% high on the schematic core
+---------------------------------------
+
+The offset row, which the specification judges on the schematic, read
+mean +5.79% and 3 sigma +4.50% to +7.07% against 2.5% over 20 seeds at
+tt, once the channel ran with tcr_core on its schematic (signoff run of
+signoff/schematic.toml on commit 20685ea). Every configuration until then
+had simulated the drawn core, which read -1.98% to +1.35%.
+
+Cause: the MIM units are drawn 9.55 um square, so that each reads 0.2 pF
+with the edge and strap capacitance that extraction adds. The schematic
+carried none of it, so its reference was about 1.88 pF against the 2.0 pF
+electrode.
+
+Fix: circuits/tcr_core_wires.sp holds the plates' estimated wire load
+(116, 121 and 16 fF to vss on the reference, test and step plates), which
+make schematic adds inside the core's schematic view. circuits/tcr_core.sp
+stays as drawn, because LVS refuses ideal elements in a drawn cell's
+schematic, and make wires fails where an estimate is more than 2 fF from
+the extracted core. The row now reads -1.27% to +1.14% (mean -0.06%,
+sigma 0.40%; signoff run of signoff/schematic.toml on a clean clone of
+commit d9e49a3).

@@ -18,7 +18,10 @@ C_s = (count_s / count_r) x 2.0 pF.
 The channel below is one SPICE netlist (circuits/tcr_channel.sp) of six
 hand-written leaf blocks, decoupling (tcr_decap) included. The matched core
 (tcr_core) is drawn by layout/tcr_core.py, and every bench simulates its
-extracted netlist.
+extracted netlist, except the offset deck of signoff/schematic.toml, which
+judges the offset on the schematic as the specification asks. There the
+core carries the estimated wire load of its capacitor plates
+(circuits/tcr_core_wires.sp).
 
 ```
                  vbp vbpc vbn vbnc                          elec (electrode pad)
@@ -66,13 +69,19 @@ doc/datasheet.rst gives them with the model's terms and the typical curves.
 | Supply excursion over 1.62, 1.8 and 1.98 V, 3.2 pF (fF) | <= 10 | 7.24 | 8.88 | 2.27 | met |
 | Ripple shift, coherent, worst phase (fF) | <= 3 (stretch 1) | 0.26 | 0.75 | 1.35 | met, stretch missed at ff_hot |
 | Supply current (uA) | <= 150 | 108.7 | | | met |
-| Offset, equal 2.0 pF, mean and 3 sigma of 20 seeds (%) | -2.5 to 2.5 | -1.98 to +1.35 | | | met |
+| Offset, equal 2.0 pF, mean and 3 sigma of 20 seeds, schematic (%) | -2.5 to 2.5 | -1.27 to +1.14 | | | met |
 | Resolution at 2.0 pF, 128 periods, model (fF rms) | <= 1 (stretch 0.5) | 0.77 | 0.75 | 0.86 | met, stretch missed |
 | Model period against the channel (%) | -2 to 2 | -0.06 | -0.91 | +1.00 | met |
 | Counter testbench, failed checks | 0 | 0 | | | met |
 | Outputs unknown after reset | 0 | 0 | | | met |
 | Routed counter, violations | 0 | 0 | | | met |
 | Counter setup and hold slack, 5% derate (ns) | >= 0 | 0.619 and 0.159 | | | met |
+
+The offset row comes from signoff/schematic.toml, in a `signoff run` on a
+clean clone of commit d9e49a3, with every block on its schematic and the
+core's plates carrying their estimated wire load (mean -0.06%, sigma
+0.40%). The channel's own configuration also runs the offset deck on the
+extracted core, which read -1.98 to +1.35% in the CI run above.
 
 The crossing configuration holds the supply and headroom rows at the
 crossings of process, temperature and passives that leave them the least
@@ -128,7 +137,9 @@ The make targets are listed in the table below.
 | make counter | the counter's self-checking testbench in Icarus (bench/counter), printing its failed checks |
 | make reset | the counter's reset test in Icarus, printing the output bits left unknown after reset |
 | make counter-fault | plants tests/faults/counter_window_short.patch in a copy and shows the counter row catching it (review/counter_fault.toml) |
-| make test | regenerates the test cases, runs pytest, then `signoff run` on each configuration in signoff/ and the table check of the channel's rows, then make cost |
+| make schematic | writes the core's schematic view, circuits/tcr_core.sp with the plate loads of circuits/tcr_core_wires.sp, into build/schematic/tcr_core.sp |
+| make wires | extracts the drawn core and fails where an estimated plate load of circuits/tcr_core_wires.sp is more than 2 fF from it |
+| make test | regenerates the test cases, runs pytest and make wires, then `signoff run` on each configuration in signoff/ and the table check of the channel's rows, then make cost |
 | make cost | the CPU time of every deck of the last sign-off runs, read from their run logs |
 | make bench BENCH=model CORNER=tt | the block runs, the model filled from them and its check against a 2.0 pF channel run at one corner |
 | make records | from the last sign-off run: linearity from 2.0 to 3.2 pF, resolution against periods, the readings at 1.62, 1.8 and 1.98 V, and the supply and ripple shifts that the model predicts beside the transistor figures, in build/records/records.md |
