@@ -155,9 +155,9 @@ estimates from .noise, because ngspice has no periodic noise analysis.
      - extracted
    * - Reading over periods 11 to 18 against 3 to 10 (fF)
      - 0.5 max
-     - 0.09
-     - 0.09
      - 0.03
+     - 0.09
+     - 0.09
      - extracted
    * - Start-up after a 5 us supply ramp (us)
      - 5 max
