@@ -347,8 +347,8 @@ it adds about 14 core-minutes, to about 173 as measured there and about
 The CI run on a clean clone of commit 21806bc, which adds that
 configuration, took 44 min on 8 cores and read 226.5 core-minutes, of
 which the schematic offset deck took 1,037 s. Its other decks read 1.31
-times their figures in the run above, with every figure equal to the last
-digit, so that machine ran slower again, and the whole comes to about 97
+times their figures in the run above, with every channel figure as the
+README gives it, so that machine ran slower again, and the whole comes to about 97
 core-minutes on the scale of the review's machine.
 
 5 Function deck with the counter
