@@ -243,10 +243,10 @@ corners named, which are not kept in the repository.
      - gain, supply and ripple rows; window_shift_pct figures
    * - 35
      - Schematic core lacked plate wire load
-     - Offset on the schematic read +4.50 to +7.07%
+     - Offset on the schematic read +4.50 to +7.07% (commit 20685ea)
      - serious
-     - Estimated plate loads added to the core's schematic view, checked against extraction. Now -1.27 to +1.14%
-     - offset row in signoff/schematic.toml; make wires
+     - Plate load estimate in the schematic view, checked by make wires. Now -1.27 to +1.14% (commit d9e49a3)
+     - offset row in signoff/schematic.toml
 
 3 Review runs
 -------------
